@@ -1,0 +1,32 @@
+LucidEcho ac: gain from the pin, flatness and S11 in both settings
+* Gain is v(out)/v(pin) into 2 pF || 5 kOhm; flatness is the largest deviation
+* from the 5 MHz gain over 1 to 20 MHz. S11 comes from meas.s11 on the raw files.
+.include ../design/spice/le_analog.sp
+.include fixture.sp
+.include static_controls.sp
+.param sel50=0
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vsource src 0 dc 0 ac 1
+xfixture src drv pin out vdds vdd vss le_fixture rs={200-150*sel50}
+xdut pin out vdd vss vdds run run_b track track_b s200 s50 msel bias_ok le_analog
+
+.control
+ac dec 40 1e6 20e6
+let gain = db(v(out)/v(pin))
+meas ac gain_200_db find gain at=5e6
+let deviation = abs(gain - gain_200_db)
+meas ac flat_200_db max deviation from=1e6 to=20e6
+write ac_200.raw v(src) v(drv) v(pin) v(out)
+
+alterparam sel50=1
+reset
+ac dec 40 1e6 20e6
+let gain = db(v(out)/v(pin))
+meas ac gain_50_db find gain at=5e6
+let deviation = abs(gain - gain_50_db)
+meas ac flat_50_db max deviation from=1e6 to=20e6
+write ac_50.raw v(src) v(drv) v(pin) v(out)
+.endc
+.end
