@@ -1,0 +1,84 @@
+import math
+
+import pytest
+
+from conftest import failed, figures, write_wake
+
+TOLERANCE = 10 ** (-0.5 / 20)
+
+
+def expected_us(tau, depth, level=1.0):
+    """Settled within 0.5 dB of the gain before sleep: level (1 - depth exp(-t/tau)) = 10^(-0.5/20)."""
+    return tau * math.log(depth / (1 - TOLERANCE / level)) * 1e6
+
+
+def test_exponential_recovery(tmp_path, measure):
+    write_wake(tmp_path / "slow.raw", 0.5e-6, 0.8)
+    write_wake(tmp_path / "fast.raw", 0.25e-6, 0.5)
+    result = measure("wake", "--dir", tmp_path, "--tone", 5e6, "--vdd", 1.2,
+                     "wake_slow_us:slow.raw", "wake_fast_us:fast.raw")
+    values = figures(result)
+    # From the falling edge it would read 4 us more; a factor of 2 in tau or dB shows too.
+    assert values["wake_slow_us"] == pytest.approx(expected_us(0.5e-6, 0.8), abs=0.03)
+    assert values["wake_fast_us"] == pytest.approx(expected_us(0.25e-6, 0.5), abs=0.03)
+    assert result.stderr == ""
+
+
+def test_reference_is_the_gain_before_sleep(tmp_path, measure):
+    # Settling 0.3 dB below the gain before sleep; the end of the record as reference would
+    # give the 1.33 us of the first case instead.
+    level = 10 ** (-0.3 / 20)
+    write_wake(tmp_path / "low.raw", 0.5e-6, 0.8, level=level)
+    values = figures(measure("wake", "--dir", tmp_path, "--tone", 5e6, "--vdd", 1.2,
+                             "wake_us:low.raw"))
+    assert values["wake_us"] == pytest.approx(expected_us(0.5e-6, 0.8, level), abs=0.03)
+
+
+def test_output_level_settling_with_the_gain(tmp_path, measure):
+    # A step of the output's level ten times the tone, settling with the gain, must not read
+    # as gain; a plain one-period I/Q sum reads 1.72 us here.
+    write_wake(tmp_path / "drift.raw", 0.5e-6, 0.8, drift=1.0)
+    values = figures(measure("wake", "--dir", tmp_path, "--tone", 5e6, "--vdd", 1.2,
+                             "wake_us:drift.raw"))
+    assert values["wake_us"] == pytest.approx(expected_us(0.5e-6, 0.8), abs=0.03)
+
+
+def test_gain_never_returns_gives_lower_bound(tmp_path, measure):
+    write_wake(tmp_path / "never.raw", 0.5e-6, 0.8, level=10 ** (-1 / 20))
+    result = measure("wake", "--dir", tmp_path, "--tone", 5e6, "--vdd", 1.2, "wake_us:never.raw")
+    assert figures(result)["wake_us"] == pytest.approx(5.0, abs=0.01)
+    assert "lower bound" in result.stderr
+
+
+def test_supply_from_environment(tmp_path, measure):
+    write_wake(tmp_path / "slow.raw", 0.5e-6, 0.8)
+    result = measure("wake", "--dir", tmp_path, "--tone", 5e6, "wake_us:slow.raw",
+                     SIGNOFF_VDD="1.2")
+    assert figures(result)["wake_us"] == pytest.approx(expected_us(0.5e-6, 0.8), abs=0.03)
+    assert "supply" in failed(measure("wake", "--dir", tmp_path, "--tone", 5e6, "wake_us:slow.raw"))
+
+
+@pytest.mark.parametrize("enable,reason", [
+    ((1, 1, 1), "never falls"),
+    ((0, 1, 0), "does not rise"),
+])
+def test_missing_edge_fails(tmp_path, measure, enable, reason):
+    write_wake(tmp_path / "edges.raw", 0.5e-6, 0.8, enable=enable)
+    line = failed(measure("wake", "--dir", tmp_path, "--tone", 5e6, "--vdd", 1.2,
+                          "wake_us:edges.raw"))
+    assert reason in line
+
+
+def test_wrong_tone_fails(tmp_path, measure):
+    write_wake(tmp_path / "slow.raw", 0.5e-6, 0.8)
+    for tone in (2.5e6, 10e6):
+        line = failed(measure("wake", "--dir", tmp_path, "--tone", tone, "--vdd", 1.2,
+                              "wake_us:slow.raw"))
+        assert "tone" in line
+
+
+def test_short_record_before_sleep_fails(tmp_path, measure):
+    write_wake(tmp_path / "short.raw", 0.5e-6, 0.8, fall=0.5e-6, rise=4e-6)
+    line = failed(measure("wake", "--dir", tmp_path, "--tone", 5e6, "--vdd", 1.2,
+                          "wake_us:short.raw"))
+    assert "before the falling edge" in line
