@@ -11,13 +11,18 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 vsource src 0 dc 0 ac 1
 xfixture src drv pin out vdds vdd vss le_fixture rs={200-150*sel50}
-xdut pin out vdd vss vdds run run_b track track_b s200 s50 msel bias_ok le_analog
+xdut pin out vdd vss vdds run run_b wide_b track track_b s200 s50 msel bias_ok le_analog
 
 .control
+let margins = vector(2)
 op
 let margin_n = @n.xdut.xstage.xmn.nsg13_lv_nmos[vds] - @n.xdut.xstage.xmn.nsg13_lv_nmos[vdss]
 let margin_p = abs(@n.xdut.xstage.xmp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xstage.xmp.nsg13_lv_pmos[vdss])
-let sat_200_mv = 1000*min(margin_n, margin_p)
+let sat_200_mv = 1000*vecmin(margin_n)
+if margin_p < margin_n
+  let sat_200_mv = 1000*margin_p
+end
+let margins[0] = sat_200_mv
 let g_200_v = v(xdut.g)
 let vq_200_v = v(pin)
 let vdds_200_v = v(vdds)
@@ -34,7 +39,11 @@ reset
 op
 let margin_n = @n.xdut.xstage.xmn.nsg13_lv_nmos[vds] - @n.xdut.xstage.xmn.nsg13_lv_nmos[vdss]
 let margin_p = abs(@n.xdut.xstage.xmp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xstage.xmp.nsg13_lv_pmos[vdss])
-let sat_50_mv = 1000*min(margin_n, margin_p)
+let sat_50_mv = 1000*vecmin(margin_n)
+if margin_p < margin_n
+  let sat_50_mv = 1000*margin_p
+end
+let margins[1] = sat_50_mv
 let g_50_v = v(xdut.g)
 let vq_50_v = v(pin)
 let vdds_50_v = v(vdds)
@@ -46,7 +55,7 @@ ac lin 1 1e6 1e6
 let ron_50_pct = 100*abs(v(xdut.xbank.r50_s) - v(pin))/abs(v(out) - v(xdut.xbank.r50_s))
 print ron_50_pct
 
-let sat_margin_mv = min(sat_200_mv, sat_50_mv)
+let sat_margin_mv = vecmin(margins)
 print sat_margin_mv
 .endc
 .end

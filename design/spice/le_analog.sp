@@ -1,7 +1,7 @@
 * le_analog: the five leaves of the LucidEcho amplifier
 
-.subckt le_analog IN OUT VDD VSS VDDS RUN RUN_B TRACK TRACK_B S200 S50 MSEL BIAS_OK
-xstage IN OUT VDD VSS VDDS G VMR VREF RUN RUN_B le_stage
+.subckt le_analog IN OUT VDD VSS VDDS RUN RUN_B WIDE_B TRACK TRACK_B S200 S50 MSEL BIAS_OK
+xstage IN OUT VDD VSS VDDS G VMR VREF RUN RUN_B WIDE_B le_stage
 xbank IN OUT S200 S50 VSS le_fbbank
 xbias VDD VSS RUN RUN_B MSEL IOTA VREF BIAS_OK le_bias
 * VMR on the non-inverting input: the PMOS header already inverts

@@ -1,0 +1,130 @@
+`timescale 1ns/1ps
+// Controller of the LucidEcho amplifier. EN switches the power path (run) and opens the hold
+// switch (track) without the clock; on a warm wake the hold switch recloses when a 60-cycle
+// reconnect timer (1.2 us at 50 MHz) runs out or BIAS_OK rises, and after a reset or a
+// setting changed in sleep it recloses together with run. A setting change while awake turns
+// the new feedback switch on and the old one off four cycles later; the clock is gated off in
+// sleep and once awake and settled.
+module le_ctrl (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic en,
+    input  logic sel,
+    input  logic bias_ok,
+    output logic run,
+    output logic track,
+    output logic s200,
+    output logic s50,
+    output logic msel,
+    output logic ready
+);
+
+  localparam int ReconnectCycles = 60;  // 1.2 us at the 50 MHz maximum
+  localparam int OverlapCycles = 4;     // both feedback switches on
+
+  logic clock_awake;                    // runs while awake
+  logic clock_busy;                     // runs while awake and not settled
+  logic busy;
+  logic awake_meta, awake;              // wake synchroniser
+  logic sel_meta, sel_sync;
+  logic bias_meta, bias_sync;
+  logic cold;                           // from reset to the first clocked wake
+  logic wake_cold;                      // this wake recloses the hold switch at once
+  logic linked;                         // hold switch reclosed
+  logic [5:0] reconnect;
+  logic [2:0] overlap;
+  logic reset_n;                        // rst_n to the flip-flops
+  logic wake_n;                         // low in sleep and reset
+
+`ifdef SYNTHESIS
+  assign reset_n = rst_n;
+`else
+  // d_cosim sets the inputs before time zero, so a reset held from the start makes no edge:
+  // reset_n starts high and takes rst_n after 1 ps.
+  logic power_up = 1'b1;
+  initial #0.001 power_up = 1'b0;
+  assign reset_n = rst_n | power_up;
+`endif
+
+  assign run = en & rst_n;
+  assign wake_n = en & reset_n;
+
+  // Transparent in sleep, frozen by the wake: the setting is compared with the pin because
+  // the wake may come with the clock stopped.
+  always_latch
+    if (!run) wake_cold = cold | (sel ^ msel);
+
+  assign track = run & (linked | wake_cold | bias_ok);
+  assign ready = track & (overlap == 3'd0) & ~(sel ^ msel);
+
+  assign busy = ~awake | ~linked | cold | (overlap != 3'd0) | (sel_sync ^ msel);
+
+  // In sleep only gate_awake sees CLK: gate_busy hangs on its output.
+  le_ctrl_clock_gate gate_awake (.clk(clk), .enable(run), .gated(clock_awake));
+  le_ctrl_clock_gate gate_busy (.clk(clock_awake), .enable(busy), .gated(clock_busy));
+
+  // Sleep is the reset of the wake state; its release is synchronised by awake.
+  always_ff @(posedge clock_busy or negedge wake_n)
+    if (!wake_n) {awake, awake_meta} <= 2'b00;
+    else {awake, awake_meta} <= {awake_meta, 1'b1};
+
+  always_ff @(posedge clock_busy or negedge wake_n)
+    if (!wake_n) {bias_sync, bias_meta} <= 2'b00;
+    else {bias_sync, bias_meta} <= {bias_meta, bias_ok};
+
+  always_ff @(posedge clock_busy or negedge wake_n)
+    if (!wake_n) begin
+      reconnect <= '0;
+      linked <= 1'b0;
+    end else if (awake && !linked) begin
+      reconnect <= reconnect + 6'd1;
+      if (wake_cold || bias_sync || reconnect == 6'(ReconnectCycles - 1)) linked <= 1'b1;
+    end
+
+  always_ff @(posedge clock_busy or negedge reset_n)
+    if (!reset_n) cold <= 1'b1;
+    else if (awake) cold <= 1'b0;
+
+  always_ff @(posedge clock_awake or negedge reset_n)
+    if (!reset_n) {sel_sync, sel_meta} <= 2'b00;
+    else {sel_sync, sel_meta} <= {sel_meta, sel};
+
+  // Make before break; a change during the overlap waits for the break.
+  always_ff @(posedge clock_busy or negedge reset_n)
+    if (!reset_n) begin
+      s200 <= 1'b1;
+      s50 <= 1'b0;
+      msel <= 1'b0;
+      overlap <= '0;
+    end else if (awake) begin
+      if (overlap != 3'd0) begin
+        overlap <= overlap - 3'd1;
+        if (overlap == 3'd1) begin
+          s200 <= ~msel;
+          s50 <= msel;
+        end
+      end else if (sel_sync != msel) begin
+        msel <= sel_sync;
+        s200 <= 1'b1;
+        s50 <= 1'b1;
+        overlap <= 3'(OverlapCycles);
+      end
+    end
+
+endmodule
+
+// Integrated clock gate: the kit's sg13g2_lgcp_1 in synthesis, its function otherwise.
+module le_ctrl_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 gate (.GCLK(gated), .CLK(clk), .GATE(enable));
+`else
+  logic enable_held;
+  always_latch
+    if (!clk) enable_held = enable;
+  assign gated = clk & enable_held;
+`endif
+endmodule
