@@ -26,12 +26,13 @@ vselect sel_src 0 {vdd}
 rselect sel_src sel 50
 
 .control
-save i(vsupply) v(vdds)
-tran 2n 120u
-meas tran supply_avg avg i(vsupply) from=110u to=120u
+save i(vsupply) v(vdd) v(vdds)
+tran 2n 120u 0 50n
+let supply_power = -i(vsupply)*v(vdd)
+meas tran supply_avg avg supply_power from=110u to=120u
 meas tran vdds_early find v(vdds) at=110u
 meas tran vdds_late find v(vdds) at=120u
-let power_50_mw = -1e3*supply_avg*{vdd}
+let power_50_mw = 1e3*supply_avg
 let vdds_settling_mv = 1000*abs(vdds_late - vdds_early)
 print power_50_mw vdds_settling_mv
 .endc

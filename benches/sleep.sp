@@ -1,7 +1,8 @@
 LucidEcho sleep: supply current in sleep with CLK at 50 MHz
 * lucidecho with the controller's gate-level netlist on the kit's standard cells.
-* The run starts awake out of reset, EN falls at 1 us, and the VDD current is
-* averaged from 6 to 10 us. The VDDS pin and the source carry no supply current.
+* The run starts in reset with EN low, RST_N rises at 100 ns, and the VDD current is
+* averaged from 0.5 to 1.5 us, 50 cycles of CLK. The VDDS pin and the source carry no
+* supply current.
 .include ../design/spice/le_analog.sp
 .include ../design/spice/lucidecho.sp
 .include ../build/rtl/le_ctrl_gates.spice
@@ -16,17 +17,17 @@ xdut pin out vdd vss vdds en sel clk rst_n ready lucidecho
 
 vclock clk_src 0 pulse(0 {vdd} 10n 1n 1n 9n 20n)
 rclock clk_src clk 50
-vreset rst_src 0 pwl(0 0 200n 0 201n {vdd})
+vreset rst_src 0 pwl(0 0 100n 0 101n {vdd})
 rreset rst_src rst_n 50
-venable en_src 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+venable en_src 0 0
 renable en_src en 50
 vselect sel_src 0 0
 rselect sel_src sel 50
 
 .control
 save i(vsupply)
-tran 1n 10u
-meas tran supply_avg avg i(vsupply) from=6u to=10u
+tran 1n 1.5u
+meas tran supply_avg avg i(vsupply) from=0.5u to=1.5u
 let sleep_ua = -1e6*supply_avg
 print sleep_ua
 .endc

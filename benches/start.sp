@@ -26,17 +26,18 @@ rselect sel_src sel 50
 
 .control
 save @n.xdut.xanalog.xstage.xmref.nsg13_lv_nmos[ids]
-tran 2n 50u
+tran 2n 50u 0 20n
 let iref = @n.xdut.xanalog.xstage.xmref.nsg13_lv_nmos[ids]
 meas tran iref_ramp avg iref from=28u to=30u
 meas tran iref_edge avg iref from=48u to=50u
-let outside = abs(iref - iref_ramp) > 0.05*iref_ramp
 let ramp_last = 10u
 let edge_last = 40.001u
 let k = 0
 while k < length(time)
-  if outside[k] & (time[k] > 10u) & (time[k] < 30u)
-    let ramp_last = time[k]
+  if (time[k] > 10u) & (time[k] < 30u)
+    if abs(iref[k] - iref_ramp) > 0.05*iref_ramp
+      let ramp_last = time[k]
+    end
   end
   if abs(iref[k] - iref_edge) > 0.05*iref_edge
     if (time[k] > 40.001u)

@@ -12,6 +12,7 @@ REFERENCE_PERIODS = 5
 GUARD_PERIODS = 0.25     # keeps the reference clear of the enable's edge
 COARSEST_STEP = 0.1      # of a tone period; linear resampling is exact enough below it
 PIN_RIPPLE = 0.05        # a one-period lock-in ripples when the tone is not at --tone
+SLEEP_DROP_DB = 6.0      # least fall of the gain in the middle of the sleep
 
 
 def edges(time, enable, threshold):
@@ -54,9 +55,16 @@ def check_step(time, start, stop, period, path):
             f"(at most {COARSEST_STEP * period * 1e9:.3g} ns)")
 
 
-def wake_time(path, tone, vdd, tolerance_db=0.5):
-    """Wake time in seconds, and whether it is only a lower bound."""
-    vectors = read(path, ["time", "v(en)", "v(pin)", "v(out)"])
+def wake_time(path, tone, vdd, tolerance_db=0.5, pin_name="v(pin)", out_name="v(out)", window=None):
+    """Wake time in seconds, and whether it is only a lower bound. window (start, stop) in
+    seconds takes one sleep out of a record that holds several."""
+    vectors = read(path, ["time", "v(en)", pin_name, out_name])
+    vectors["v(pin)"], vectors["v(out)"] = vectors[pin_name], vectors[out_name]
+    if window is not None:
+        inside = (vectors["time"] >= window[0]) & (vectors["time"] <= window[1])
+        if np.count_nonzero(inside) < 2:
+            raise MeasError(f"{path}: nothing in the window {window[0]:g} to {window[1]:g} s")
+        vectors = {name: values[inside] for name, values in vectors.items()}
     time = axis(vectors, "time", path)
     period = 1 / tone
     found = edges(time, vectors["v(en)"], vdd / 2)
@@ -104,6 +112,13 @@ def wake_time(path, tone, vdd, tolerance_db=0.5):
             f"{path}: gain not settled before the sleep "
             f"({np.ptp(gain_db[before]):.3g} dB over {REFERENCE_PERIODS} periods)")
 
+    # A record whose gain does not drop in sleep shows no wake (an amplifier that never ran).
+    asleep = (centres - period >= fall + (rise - fall) / 4) & (centres + period <= rise - (rise - fall) / 4)
+    if not np.any(asleep):
+        raise MeasError(f"{path}: record too short around the sleep")
+    if np.max(gain_db[asleep]) > reference_db - SLEEP_DROP_DB:
+        raise MeasError(f"{path}: the gain does not drop by {SLEEP_DROP_DB:g} dB in sleep: no sleep and wake in the record")
+
     times, error = centres[after], np.abs(gain_db[after] - reference_db)
     outside = np.nonzero(~(error <= tolerance_db))[0]
     if outside.size == 0:
@@ -122,7 +137,8 @@ def measure(argv=None):
     arguments.add_argument("--tone", required=True, help="tone frequency in Hz")
     arguments.add_argument("--vdd", help="supply of v(en) in V (default $SIGNOFF_VDD)")
     arguments.add_argument("--tolerance", default="0.5", help="settling band in dB (default 0.5)")
-    arguments.add_argument("figures", nargs="+", help="name:file")
+    arguments.add_argument("figures", nargs="+",
+                           help="name:file, name:file:pin_vector:out_vector, or that and :start:stop in s")
     options = arguments.parse_args(argv)
     tone = number(options.tone, "--tone")
     vdd = from_environment(options.vdd, "SIGNOFF_VDD", "supply")
@@ -130,8 +146,17 @@ def measure(argv=None):
     if tone <= 0 or vdd <= 0 or tolerance <= 0:
         raise MeasError("--tone, --vdd and --tolerance must be positive")
     figures = []
-    for name, file in parse_specs(options.figures, 2):
-        seconds, bound = wake_time(folder(options.dir) / file, tone, vdd, tolerance)
+    for spec in options.figures:
+        parts = spec.split(":")
+        if len(parts) not in (2, 4, 6):
+            raise MeasError(f"figure '{spec}' is not of the form name:file[:pin_vector:out_vector[:start:stop]]")
+        name, file, *names = parts
+        window = None
+        if len(parts) == 6:
+            window = (number(parts[4], f"start of '{name}'"), number(parts[5], f"stop of '{name}'"))
+            if not window[0] < window[1]:
+                raise MeasError(f"the window of '{name}' is empty")
+        seconds, bound = wake_time(folder(options.dir) / file, tone, vdd, tolerance, *names[:2], window=window)
         if bound:
             figures.append((name, seconds * 1e6,
                             f"gain still outside {tolerance:g} dB at the end of the record: "

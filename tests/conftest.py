@@ -65,7 +65,7 @@ def failed(result):
 
 
 def write_wake(path, tau, depth, level=1.0, tone=5e6, fall=2e-6, rise=6e-6, end=11e-6,
-               enable=(1, 0, 1), drift=0.0):
+               enable=(1, 0, 1), drift=0.0, sleep_gain=0.05, suffix=""):
     """A transient raw file, as spicelib writes it: a tone at the pin, and at the output a
     gain of 10 that sleeps between the enable's edges and recovers after the rising one as
     level * (1 - depth * exp(-t / tau)); the output's level sits 'drift' off in sleep and
@@ -79,12 +79,12 @@ def write_wake(path, tau, depth, level=1.0, tone=5e6, fall=2e-6, rise=6e-6, end=
     en = np.interp(time, [0, fall - ramp, fall + ramp, rise - ramp, rise + ramp, end],
                    [states[0], states[0], states[1], states[1], states[2], states[2]])
     after = np.clip(time - rise, 0, None)
-    gain = np.where(time < fall, 10.0, 0.05)
+    gain = np.where(time < fall, 10.0, sleep_gain)
     gain = np.where(time >= rise, 10.0 * level * (1 - depth * np.exp(-after / tau)), gain)
     offset = np.where(time < fall, 0.0, drift * np.exp(-after / tau))
     phase = 2 * np.pi * tone * time
-    traces = {"time": time, "v(en)": en, "v(pin)": 0.40 + 0.01 * np.sin(phase),
-              "v(out)": 0.45 + offset + gain * 0.01 * np.sin(phase + np.pi + 0.3)}
+    traces = {"time": time, "v(en)": en, f"v(pin{suffix})": 0.40 + 0.01 * np.sin(phase),
+              f"v(out{suffix})": 0.45 + offset + gain * 0.01 * np.sin(phase + np.pi + 0.3)}
     raw = RawWrite()
     for name, values in traces.items():
         raw.add_trace(Trace(name, values, numerical_type="double" if name == "time" else "real"))

@@ -50,6 +50,34 @@ def test_gain_never_returns_gives_lower_bound(tmp_path, measure):
     assert "lower bound" in result.stderr
 
 
+def test_gain_that_never_drops_fails(tmp_path, measure):
+    # An amplifier that never ran has the same gain before, during and after the "sleep".
+    write_wake(tmp_path / "dead.raw", 0.5e-6, 0.0, sleep_gain=10.0)
+    line = failed(measure("wake", "--dir", tmp_path, "--tone", 5e6, "--vdd", 1.2, "wake_us:dead.raw"))
+    assert "does not drop" in line
+
+
+def test_named_vectors(tmp_path, measure):
+    write_wake(tmp_path / "copy.raw", 0.5e-6, 0.8, suffix="_200")
+    values = figures(measure("wake", "--dir", tmp_path, "--tone", 5e6, "--vdd", 1.2,
+                             "wake_us:copy.raw:v(pin_200):v(out_200)"))
+    assert values["wake_us"] == pytest.approx(expected_us(0.5e-6, 0.8), abs=0.03)
+    assert "v(pin)" in failed(measure("wake", "--dir", tmp_path, "--tone", 5e6, "--vdd", 1.2,
+                                      "wake_us:copy.raw"))
+
+
+def test_window_takes_one_sleep(tmp_path, measure):
+    # The window holds the sleep; outside it the record is another amplifier's.
+    write_wake(tmp_path / "slow.raw", 0.5e-6, 0.8)
+    spec = "wake_us:slow.raw:v(pin):v(out):0.5e-6:11e-6"
+    values = figures(measure("wake", "--dir", tmp_path, "--tone", 5e6, "--vdd", 1.2, spec))
+    assert values["wake_us"] == pytest.approx(expected_us(0.5e-6, 0.8), abs=0.03)
+    assert "never falls" in failed(measure("wake", "--dir", tmp_path, "--tone", 5e6, "--vdd", 1.2,
+                                           "wake_us:slow.raw:v(pin):v(out):3e-6:11e-6"))
+    assert "empty" in failed(measure("wake", "--dir", tmp_path, "--tone", 5e6, "--vdd", 1.2,
+                                     "wake_us:slow.raw:v(pin):v(out):5e-6:1e-6"))
+
+
 def test_supply_from_environment(tmp_path, measure):
     write_wake(tmp_path / "slow.raw", 0.5e-6, 0.8)
     result = measure("wake", "--dir", tmp_path, "--tone", 5e6, "wake_us:slow.raw",
