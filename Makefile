@@ -8,7 +8,7 @@ BUILD := build
 LEAVES := le_stage le_fbbank le_bias le_ota le_hold
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl test signoff tt sweeps clean
+.PHONY: all netlists rtl logic test signoff clean
 
 all: netlists rtl
 
@@ -23,6 +23,33 @@ $(BUILD)/xschem/%.spice: design/xschem/%.sch
 		$(BUILD)/xschem/$*.raw.spice > $@
 	rm -f $(BUILD)/xschem/$*.raw.spice
 	grep -q '^\.subckt $* ' $@
+
+rtl: $(BUILD)/rtl/le_ctrl.vvp $(BUILD)/rtl/le_ctrl_gates.spice
+
+# the co-simulation image; the gate netlist on the kit's cells for the sleep bench
+$(BUILD)/rtl/le_ctrl.vvp: rtl/le_ctrl.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -s le_ctrl -o $@ $<
+
+$(BUILD)/rtl/le_ctrl_gates.spice: rtl/le_ctrl.sv rtl/synth.tcl rtl/gates_to_spice.py
+	@mkdir -p $(BUILD)/rtl
+	TMPDIR=/tmp yosys -q -c rtl/synth.tcl > $(BUILD)/rtl/synth.log
+	$(PYTHON) rtl/gates_to_spice.py $(BUILD)/rtl/le_ctrl_gates.json $@
+
+# the controller's self-checking bench and its reset test, in Icarus
+logic: $(BUILD)/rtl/le_ctrl_tb.vvp $(BUILD)/rtl/le_ctrl_reset_tb.vvp
+	vvp -n $(BUILD)/rtl/le_ctrl_tb.vvp > $(BUILD)/rtl/bench.log
+	vvp -n $(BUILD)/rtl/le_ctrl_reset_tb.vvp > $(BUILD)/rtl/reset.log
+	@grep -h -E '^(failures|reset_unknowns) = ' $(BUILD)/rtl/bench.log $(BUILD)/rtl/reset.log
+	@grep -q '^failures = ' $(BUILD)/rtl/bench.log && grep -q '^reset_unknowns = ' $(BUILD)/rtl/reset.log
+
+$(BUILD)/rtl/le_ctrl_tb.vvp: rtl/le_ctrl_tb.sv rtl/le_ctrl.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ $^
+
+$(BUILD)/rtl/le_ctrl_reset_tb.vvp: rtl/le_ctrl_reset_tb.sv rtl/le_ctrl.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ $^
 
 test: all
 	$(PYTHON) -m pytest -q tests
