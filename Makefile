@@ -8,9 +8,22 @@ BUILD := build
 LEAVES := le_stage le_fbbank le_bias le_ota le_hold
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl logic test signoff clean
+.PHONY: all deps netlists rtl logic tt test signoff clean
 
-all: netlists rtl
+BENCHES := ac noise headroom stab start power wake sleep logic
+
+all: deps netlists rtl
+
+deps: $(BUILD)/deps.stamp
+
+$(BUILD)/deps.stamp: requirements.txt
+	@mkdir -p $(BUILD)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# the whole circuit at the typical corner, every bench, with its rows
+tt: all
+	for bench in $(BENCHES); do signoff sim signoff/lucidecho.toml $$bench --corner tt --samples 0 || exit 1; done
 
 netlists: $(NETLISTS)
 

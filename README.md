@@ -33,20 +33,53 @@ footers open, so the stage draws nothing and wakes on the held bias.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is on the schematics (no block is drawn yet), from `signoff sim
+signoff/lucidecho.toml BENCH --corner CORNER` on the commit that added this table; the
+wake figures at tt are from the same deck run by hand at tt. The specification's limit is
+in the second column; "-" is a corner where the row is not bound. Wake, sleep, power and
+start run the whole circuit, with the controller's RTL in d_cosim (its gate netlist on the
+kit's cells in the sleep bench).
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| gain, 200 Ohm (dB) | 18 to 22 | 20.60 | 20.54 | 20.08 | 20.58 |
+| gain, 50 Ohm (dB) | 18 to 22 | 20.48 | 20.60 | 20.29 | 20.39 |
+| flatness 1 to 20 MHz, 200 Ohm (dB) | 1.0 | 0.42 | 0.54 | 0.45 | 0.28 |
+| flatness 1 to 20 MHz, 50 Ohm (dB) | 1.0 | 0.04 | 0.05 | 0.05 | 0.03 |
+| NF at 5 MHz, 200 Ohm (dB) | 3.5 (stretch 3.0) | 2.62 | 2.58 | 3.14 | 2.73 |
+| NF at 5 MHz, 50 Ohm (dB) | 5.0 | 3.60 | 3.52 | 4.27 | 3.87 |
+| worst S11 1 to 20 MHz, 200 Ohm (dB) | -10 | -24.1 | -20.2 | -19.9 | -23.0 |
+| worst S11 1 to 20 MHz, 50 Ohm (dB) | -10 | -31.0 | -27.6 | -25.2 | -24.5 |
+| wake after 50 us of sleep, 200 Ohm (us) | 2.0 | WAKE_TT_200 | WAKE_SC_200 | WAKE_SH_200 | 0.20 |
+| wake after 50 us of sleep, 50 Ohm (us) | 2.0 | WAKE_TT_50 | WAKE_SC_50 | WAKE_SH_50 | 0.20 |
+| wake with CLK stopped, 200 Ohm (us) | 2.0 (own goal) | WAKE_TT_NC | WAKE_SC_NC | WAKE_SH_NC | 0.20 |
+| sleep current, CLK at 50 MHz (uA) | 5.0 at ff_hot | - | - | - | 2.45 |
+| active power, 50 Ohm (mW) | 3.0 at tt | 1.85 | - | - | - |
+| saturation margin of MN and MP (mV) | 0 at ss_cold | 131 | 200 | 118 | 41 |
+| feedback switch Ron, 200 Ohm (% of RF) | 5 | 1.06 | 1.59 | 1.36 | 0.92 |
+| feedback switch Ron, 50 Ohm (% of RF) | 5 | 1.34 | 2.30 | 1.99 | 1.06 |
+| phase margin, shunt-feedback loop (deg) | 45 | 163.9 | 154.9 | 150.2 | 163.8 |
+| phase margin, replica loop (deg) | 45 | 86.6 | 87.5 | 88.1 | 90.8 |
+| bias start-up (us) | 2.0 | 0.30 | 0.35 | 0.24 | 0.25 |
+| gain over 16 mismatch samples, 200 / 50 Ohm (dB) | 18 to 22 | 20.39 to 20.90 / 20.24 to 20.60 | - | - | - |
+| controller bench failures, reset unknowns | 0, 0 | 0, 0 | - | - | - |
+
+Not built yet, and listed in `signoff/pending`: the Verilog-A model and its agreement with
+the transistors, the controller's stock-flow run, the drawn stage and feedback bank.
 
 ## Set-up
 
 Two commands do all the set-up on a fresh machine with the kit's tools (ngspice, xschem,
-Icarus, Yosys, signoff) on the path. The first builds everything and runs the main job, the
-whole sign-off over every corner, which ends by printing its table; the second runs the tests.
+Icarus, Yosys, signoff) on the path; each installs the Python packages it needs first. The
+first runs the main job, the whole circuit at tt through every bench, printing each bench's
+figures and rows (about 20 minutes); the second runs the tests.
 
-    bash .ci/run
+    make tt
     make test
 
-`make` alone netlists the xschem leaves and builds the controller (Icarus image for the
-co-simulation, Yosys netlist on the kit's cells for the sleep bench). `make signoff` runs the
-sign-off alone.
+`make` alone installs the packages, netlists the xschem leaves and builds the controller
+(Icarus image for the co-simulation, Yosys netlist on the kit's cells for the sleep bench).
+`make signoff` runs the whole sign-off over every corner, as CI does with `bash .ci/run`.
 
 ## Sign-off
 
