@@ -22,6 +22,10 @@ xfixture src drv pin out vdds vdd vss le_fixture rs=200
 xdut pin out vdd vss vdds en sel clk rst_n ready lucidecho
 .ic v(vdds)=0.64
 
+* In reset nearly every node floats, and at ss_cold the operating point failed; 100 GOhm
+* from each node to ground (5 pA on the held gate) lets it converge.
+.option rshunt=1e11
+
 * pins: 1 ns edges through 50 Ohm
 vclock_setup clk_setup 0 pulse(0 {vdd} 10n 1n 1n 9n 20n 100)
 vclock_first clk_first clk_setup pulse(0 {vdd} 144u 1n 1n 9n 20n 3050)

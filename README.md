@@ -52,7 +52,7 @@ kit's cells in the sleep bench).
 | worst S11 1 to 20 MHz, 50 Ohm (dB) | -10 | -31.0 | -27.6 | -25.2 | -24.5 |
 | wake after 50 us of sleep, 200 Ohm (us) | 2.0 | WAKE_TT_200 | WAKE_SC_200 | WAKE_SH_200 | 0.20 |
 | wake after 50 us of sleep, 50 Ohm (us) | 2.0 | WAKE_TT_50 | WAKE_SC_50 | WAKE_SH_50 | 0.20 |
-| wake with CLK stopped, 200 Ohm (us) | 2.0 (own goal) | WAKE_TT_NC | WAKE_SC_NC | WAKE_SH_NC | 0.20 |
+| wake with CLK stopped, 200 Ohm (us) | 2.0 (own row) | WAKE_TT_NC | WAKE_SC_NC | WAKE_SH_NC | 0.20 |
 | sleep current, CLK at 50 MHz (uA) | 5.0 at ff_hot | - | - | - | 2.45 |
 | active power, 50 Ohm (mW) | 3.0 at tt | 1.85 | - | - | - |
 | saturation margin of MN and MP (mV) | 0 at ss_cold | 131 | 200 | 118 | 41 |

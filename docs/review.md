@@ -26,8 +26,8 @@ was 0.07 mV over 50 us in the hold cell's own deck (notes, hold switch).
 
 | case | failing case | fix | run | status |
 |---|---|---|---|---|
-| 1 | CLK stopped: the reconnect timer never counts, S1 never recloses and G drifts | le_bias gives BIAS_OK, at least 1.2 us after EN (1.5 to 2.5 us over the corners in its own deck) from a capacitor charged by the core current; S1 recloses on it without the clock | wake, the sleep with CLK stopped: wake_noclk_us, held by a goal of 2 us | fixed |
-| 2 | a gain still settling at the end of the record is taken as final | meas.wake takes the final gain from the window before sleep and requires the gain to stay within 0.5 dB to the end of the record, 10 us after the edge, past the S1 reclose; VDDS drift held to 3 mV by goals | wake (vdds_drift 0.010 / 0.015 mV at tt); the wake measurement's tests | fixed |
+| 1 | CLK stopped: the reconnect timer never counts, S1 never recloses and G drifts | le_bias gives BIAS_OK, at least 1.2 us after EN (1.5 to 2.5 us over the corners in its own deck) from a capacitor charged by the core current; S1 recloses on it without the clock | wake, the sleep with CLK stopped: wake_noclk_us, held by the project's own row wake_noclk (2 us) | fixed |
+| 2 | a gain still settling at the end of the record is taken as final | meas.wake takes the final gain from the window before sleep and requires the gain to stay within 0.5 dB to the end of the record, 10 us after the edge, past the S1 reclose; VDDS drift held to 3 mV by the project's own rows vdds_hold_200 and vdds_hold_50 | wake (vdds_drift 0.010 / 0.015 mV at tt); the wake measurement's tests | fixed |
 
 In sleep, G does not droop by leakage: it steps when the header sections open. The drains
 of MH and MHW rise to VDD once MSH and MSHW open, and their gate-drain capacitance moves G
