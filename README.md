@@ -33,16 +33,15 @@ footers open, so the stage draws nothing and wakes on the held bias.
 
 ## Results
 
-Every figure is on the schematics (no block is drawn yet), from `signoff sim
-signoff/lucidecho.toml BENCH --corner CORNER` on the commit that added this table; the
-wake figures at tt are from the same deck run by hand at tt. The specification's limit is
-in the second column; "-" is a corner where the row is not bound. Wake, sleep, power and
-start run the whole circuit, with the controller's RTL in d_cosim (its gate netlist on the
-kit's cells in the sleep bench).
+Every figure is on the schematics (no block is drawn yet) and comes from CI's `signoff run
+signoff/lucidecho.toml` (`bash .ci/run` on a clean clone of the commit "Wake drift figures
+are in mV", which ended SIGNOFF OPEN). "-" is a corner where the row is not bound and was
+not run. Wake, sleep, power and start run the whole circuit with the controller's RTL in
+d_cosim, and the sleep bench runs its gate netlist on the kit's cells.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| gain, 200 Ohm (dB) | 18 to 22 | 20.60 | 20.54 | 20.08 | 20.58 |
+| gain, 200 Ohm (dB) | 18 to 22 | 20.59 | 20.54 | 20.08 | 20.58 |
 | gain, 50 Ohm (dB) | 18 to 22 | 20.48 | 20.60 | 20.29 | 20.39 |
 | flatness 1 to 20 MHz, 200 Ohm (dB) | 1.0 | 0.42 | 0.54 | 0.45 | 0.28 |
 | flatness 1 to 20 MHz, 50 Ohm (dB) | 1.0 | 0.04 | 0.05 | 0.05 | 0.03 |
@@ -50,18 +49,19 @@ kit's cells in the sleep bench).
 | NF at 5 MHz, 50 Ohm (dB) | 5.0 | 3.60 | 3.52 | 4.27 | 3.87 |
 | worst S11 1 to 20 MHz, 200 Ohm (dB) | -10 | -24.1 | -20.2 | -19.9 | -23.0 |
 | worst S11 1 to 20 MHz, 50 Ohm (dB) | -10 | -31.0 | -27.6 | -25.2 | -24.5 |
-| wake after 50 us of sleep, 200 Ohm (us) | 2.0 | WAKE_TT_200 | WAKE_SC_200 | WAKE_SH_200 | 0.20 |
-| wake after 50 us of sleep, 50 Ohm (us) | 2.0 | WAKE_TT_50 | WAKE_SC_50 | WAKE_SH_50 | 0.20 |
-| wake with CLK stopped, 200 Ohm (us) | 2.0 (own row) | WAKE_TT_NC | WAKE_SC_NC | WAKE_SH_NC | 0.20 |
+| wake after 50 us of sleep, 200 Ohm (us) | 2.0 | 0.20 | 0.20 | 0.20 | 0.20 |
+| wake after 50 us of sleep, 50 Ohm (us) | 2.0 | 0.20 | 0.20 | 0.20 | 0.20 |
+| wake with CLK stopped, 200 Ohm (us) | 2.0 (own row) | 0.20 | 0.20 | 0.20 | 0.20 |
+| VDDS change over a sleep, 200 / 50 Ohm (mV) | 3 (own rows) | 0.010 / 0.012 | 0.010 / 0.011 | 0.009 / 0.012 | 0.013 / 0.019 |
 | sleep current, CLK at 50 MHz (uA) | 5.0 at ff_hot | - | - | - | 2.45 |
 | active power, 50 Ohm (mW) | 3.0 at tt | 1.85 | - | - | - |
-| saturation margin of MN and MP (mV) | 0 at ss_cold | 131 | 200 | 118 | 41 |
+| saturation margin of MN and MP (mV) | 0 at ss_cold | - | 200 | - | - |
 | feedback switch Ron, 200 Ohm (% of RF) | 5 | 1.06 | 1.59 | 1.36 | 0.92 |
 | feedback switch Ron, 50 Ohm (% of RF) | 5 | 1.34 | 2.30 | 1.99 | 1.06 |
 | phase margin, shunt-feedback loop (deg) | 45 | 163.9 | 154.9 | 150.2 | 163.8 |
 | phase margin, replica loop (deg) | 45 | 86.6 | 87.5 | 88.1 | 90.8 |
 | bias start-up (us) | 2.0 | 0.30 | 0.35 | 0.24 | 0.25 |
-| gain over 16 mismatch samples, 200 / 50 Ohm (dB) | 18 to 22 | 20.39 to 20.90 / 20.24 to 20.60 | - | - | - |
+| gain over 16 mismatch samples, 200 / 50 Ohm (dB) | 18 to 22 | 20.39 to 20.89 / 20.24 to 20.60 | - | - | - |
 | controller bench failures, reset unknowns | 0, 0 | 0, 0 | - | - | - |
 
 Not built yet, and listed in `signoff/pending`: the Verilog-A model and its agreement with
