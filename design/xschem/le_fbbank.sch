@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 320 620 0 1 {name=l14 lab=R200_S}
 C {devices/lab_pin.sym} 280 650 0 0 {name=l15 lab=S200}
 C {devices/lab_pin.sym} 320 680 0 1 {name=l16 lab=IN}
 C {devices/lab_pin.sym} 320 650 0 1 {name=l17 lab=VSS}
-T {MS200: 40/0.13 -- 70 Ohm at ss_cold with Vq 0.41 V and body effect, 3% of RF} 370 630 0 0 0.2 0.2 {}
+T {MS200: 40/0.13 -- 35 Ohm at ss_cold with body effect, 1.6% of RF} 370 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=R50 w=2e-6 l=4e-6 body=VSS b=0 m=1 model=rppd spiceprefix=X}
 C {devices/lab_pin.sym} 900 170 0 1 {name=l18 lab=OUT}
 C {devices/lab_pin.sym} 900 230 0 1 {name=l19 lab=R50_S}
@@ -38,4 +38,4 @@ C {devices/lab_pin.sym} 920 620 0 1 {name=l20 lab=R50_S}
 C {devices/lab_pin.sym} 880 650 0 0 {name=l21 lab=S50}
 C {devices/lab_pin.sym} 920 680 0 1 {name=l22 lab=IN}
 C {devices/lab_pin.sym} 920 650 0 1 {name=l23 lab=VSS}
-T {MS50: 160/0.13 -- 18 Ohm at ss_cold, 3% of RF} 970 630 0 0 0.2 0.2 {}
+T {MS50: 160/0.13 -- 13 Ohm at ss_cold, 2.3% of RF} 970 630 0 0 0.2 0.2 {}

@@ -27,31 +27,31 @@ C {devices/lab_pin.sym} 220 220 0 1 {name=l16 lab=HDR}
 C {devices/lab_pin.sym} 180 250 0 0 {name=l17 lab=RUN_B}
 C {devices/lab_pin.sym} 220 280 0 1 {name=l18 lab=VDDS}
 C {devices/lab_pin.sym} 220 250 0 1 {name=l19 lab=VDD}
-T {MSH: 240/0.45 hv -- cuts the pin from the header in sleep, hv for its leakage} 270 230 0 0 0.2 0.2 {}
+T {MSH: 24 x 5/0.45 hv -- cuts the pin from the header in sleep, hv for its leakage} 270 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -500 100 0 0 {name=MHW l=0.45u w=840u ng=168 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -480 70 0 1 {name=l20 lab=VDD}
 C {devices/lab_pin.sym} -520 100 0 0 {name=l21 lab=G}
 C {devices/lab_pin.sym} -480 130 0 1 {name=l22 lab=HDRW}
 C {devices/lab_pin.sym} -480 100 0 1 {name=l23 lab=VDD}
-T {MHW: 168 x 5/0.45 hv -- with MH, 1.4 mA with 0.1 V across at ss_cold (50 Ohm)} -430 80 0 0 0.2 0.2 {}
+T {MHW: 168 x 5/0.45 hv -- with MH, the 50 Ohm current: 1.0 mA at ss_cold with 0.24 V across header and switch} -430 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -500 250 0 0 {name=MSHW l=0.45u w=840u ng=168 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -480 220 0 1 {name=l24 lab=HDRW}
 C {devices/lab_pin.sym} -520 250 0 0 {name=l25 lab=WIDE_B}
 C {devices/lab_pin.sym} -480 280 0 1 {name=l26 lab=VDDS}
 C {devices/lab_pin.sym} -480 250 0 1 {name=l27 lab=VDD}
-T {MSHW: 720/0.45 hv -- on only awake in the 50 Ohm setting} -430 230 0 0 0.2 0.2 {}
+T {MSHW: 168 x 5/0.45 hv -- on only when awake in the 50 Ohm setting} -430 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MSP l=0.13u w=960u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l28 lab=VDDS}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l29 lab=RUN_B}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l30 lab=PS}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l31 lab=VDDS}
-T {MSP: 960/0.13 -- 3 Ohm at ss_cold (VSG = VDDS); opens the pin from MP in sleep} 270 380 0 0 0.2 0.2 {}
+T {MSP: 960/0.13 -- about 3.5 Ohm at ss_cold, where its VSG is only VDDS; opens the pin from MP in sleep} 270 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 550 0 0 {name=MP l=0.35u w=720u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 520 0 1 {name=l32 lab=PS}
 C {devices/lab_pin.sym} 180 550 0 0 {name=l33 lab=IN}
 C {devices/lab_pin.sym} 220 580 0 1 {name=l34 lab=OUT}
 C {devices/lab_pin.sym} 220 550 0 1 {name=l35 lab=PS}
-T {MP: 72 x 10/0.35 -- gm/ID near 18 at 0.3 mA; area against flicker noise at 5 MHz} 270 530 0 0 0.2 0.2 {}
+T {MP: 72 x 10/0.35 -- gm/ID about 21 at 0.27 mA, 14 at 1.35 mA; area against 1/f noise at 5 MHz} 270 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=MN l=0.5u w=480u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 670 0 1 {name=l36 lab=OUT}
 C {devices/lab_pin.sym} 180 700 0 0 {name=l37 lab=IN}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 220 820 0 1 {name=l40 lab=NS}
 C {devices/lab_pin.sym} 180 850 0 0 {name=l41 lab=RUN}
 C {devices/lab_pin.sym} 220 880 0 1 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} 220 850 0 1 {name=l43 lab=VSS}
-T {MFN: 240/0.13 -- 3 Ohm with VGS = VDD} 270 830 0 0 0.2 0.2 {}
+T {MFN: 240/0.13 -- sized for about 3 Ohm with VGS = VDD} 270 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 100 0 0 {name=MHR l=0.45u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 70 0 1 {name=l44 lab=VDD}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l45 lab=G}

@@ -99,5 +99,5 @@ of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is lis
 | benches | the sign-off benches (plain ngspice decks) and the block decks |
 | meas | the Python measurements: NF, S11, wake time |
 | tests | the tests of the measurements and the noise budget, planted faults |
-| docs | the design review table |
+| docs | the design review table, the corner crossings |
 | notes | design failures, each with its cause and fix |
