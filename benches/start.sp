@@ -39,8 +39,8 @@ while k < length(time)
       let ramp_last = time[k]
     end
   end
-  if abs(iref[k] - iref_edge) > 0.05*iref_edge
-    if (time[k] > 40.001u)
+  if time[k] > 40.001u
+    if abs(iref[k] - iref_edge) > 0.05*iref_edge
       let edge_last = time[k]
     end
   end
