@@ -7,12 +7,14 @@ BUILD := build
 
 LEAVES := le_stage le_fbbank le_bias le_ota le_hold
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+DRAWN := le_stage le_fbbank
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlists rtl logic tt test signoff clean
+.PHONY: all deps netlists layout extracted layout-png rtl logic tt test signoff clean
 
 BENCHES := ac noise headroom stab start power wake sleep logic
 
-all: deps netlists rtl
+all: deps netlists layout extracted rtl
 
 deps: $(BUILD)/deps.stamp
 
@@ -26,6 +28,27 @@ tt: all
 	for bench in $(BENCHES); do signoff sim signoff/lucidecho.toml $$bench --corner tt --samples 0 || exit 1; done
 
 netlists: $(NETLISTS)
+
+# the drawn cells: one KLayout script a cell, placing the kit's PCells
+layout: $(DRAWN:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/%.py
+	@mkdir -p $(BUILD)/gds
+	$(LAYOUT_PYTHON) layout/$*.py $@
+
+# Magic's extraction (signoff extract) with its parallel fingers merged, for the benches
+.SECONDARY: $(DRAWN:%=$(BUILD)/extracted/%.spice)
+extracted: $(DRAWN:%=$(BUILD)/extracted/%.merged.spice)
+
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/xschem/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+
+$(BUILD)/extracted/%.merged.spice: $(BUILD)/extracted/%.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
+
+# the committed pictures of the drawn cells
+layout-png: layout
+	for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/snapshot.py $(BUILD)/gds/$$cell.gds docs/$${cell}_layout.png || exit 1; done
 
 # xschem writes the top level commented out; the sed makes it a real subcircuit
 $(BUILD)/xschem/%.spice: design/xschem/%.sch

@@ -2,8 +2,13 @@ LucidEcho stab: phase margins of the replica bias loop and the shunt-feedback lo
 * Each loop is broken by a Tian probe (a 0 V source with a current injection at its
 * driving side) and measured with two AC runs: at G between le_hold and the headers,
 * and at IN between le_fbbank and the stage. The leaves are wired as in le_analog.
-* The margin is the least over every 0 dB crossing; a loop whose low-frequency
-* phase shows positive feedback prints -180.
+* The margin is the least over every 0 dB crossing. A loop fails its row (its margin
+* prints -180) when its low-frequency phase shows positive feedback, when it has no 0 dB
+* crossing, or when its gain is under its floor. The replica loop's floor is 30 dB at
+* 10 Hz. The stage loop's is taken at 5 MHz, where it is gm (RL' || (RF + Rs)) Rs/(Rs + RF),
+* only a few dB for a matched stage: the floor is the gm at which Zin reaches the S11
+* limit, with RL' of the noise budget (4.7 mS with 2.22 kOhm, 16.5 mS with 0.78 kOhm:
+* -6.9 and -6.7 dB).
 .include fixture.sp
 .include static_controls.sp
 .param sel50=0
@@ -33,6 +38,12 @@ iprobe_in 0 bank_in dc 0 ac 0
 .control
 let pm_loop = vector(2)
 let pm_stage = vector(2)
+let gain_loop = vector(2)
+let gain_stage = vector(2)
+let band_stage = vector(2)
+let stage_floor = vector(2)
+let stage_floor[0] = -6.9
+let stage_floor[1] = -6.7
 let setting = 0
 while setting < 2
   if setting = 1
@@ -57,6 +68,7 @@ while setting < 2
   let tl = -1/(1 - 1/(2*({$first}.ia*vb - {$first}.va*ib) + {$first}.va + ib))
   let tl_db = real(db(tl))
   let tl_ph = 180/pi*cph(tl)
+  let gain_loop[setting] = tl_db[0]
   let pm_loop[setting] = 360
   let k = 1
   while k < length(tl_db)
@@ -67,7 +79,16 @@ while setting < 2
     end
     let k = k + 1
   end
+  if pm_loop[setting] = 360
+    echo "replica loop, setting $&setting: no 0 dB crossing"
+    let pm_loop[setting] = -180
+  end
+  if tl_db[0] < 30
+    echo "replica loop, setting $&setting: gain at 10 Hz under its 30 dB floor"
+    let pm_loop[setting] = -180
+  end
   if abs(tl_ph[0]) > 90
+    echo "replica loop, setting $&setting: positive feedback"
     let pm_loop[setting] = -180
   end
 
@@ -76,21 +97,27 @@ while setting < 2
   alter iprobe_g acmag=0
   alter vprobe_in acmag=1
   alter iprobe_in acmag=0
-  ac dec 20 1e3 1e10
+  ac dec 20 10 1e10
   let va = v(bank_in)
   let ia = i(vprobe_in)
   set first = $curplot
   alter vprobe_in acmag=0
   alter iprobe_in acmag=1
-  ac dec 20 1e3 1e10
+  ac dec 20 10 1e10
   let vb = v(bank_in)
   let ib = i(vprobe_in)
   let ts = -1/(1 - 1/(2*({$first}.ia*vb - {$first}.va*ib) + {$first}.va + ib))
   let ts_db = real(db(ts))
   let ts_ph = 180/pi*cph(ts)
+  let gain_stage[setting] = ts_db[0]
   let pm_stage[setting] = 360
   let k = 1
   while k < length(ts_db)
+    if real(frequency[k-1]) < 5e6
+      if real(frequency[k]) >= 5e6
+        let band_stage[setting] = ts_db[k]
+      end
+    end
     if ts_db[k-1]*ts_db[k] <= 0
       if 180 + ts_ph[k] < pm_stage[setting]
         let pm_stage[setting] = 180 + ts_ph[k]
@@ -98,7 +125,16 @@ while setting < 2
     end
     let k = k + 1
   end
+  if pm_stage[setting] = 360
+    echo "stage loop, setting $&setting: no 0 dB crossing"
+    let pm_stage[setting] = -180
+  end
+  if band_stage[setting] < stage_floor[setting]
+    echo "stage loop, setting $&setting: gain at 5 MHz under its floor"
+    let pm_stage[setting] = -180
+  end
   if abs(ts_ph[0]) > 90
+    echo "stage loop, setting $&setting: positive feedback"
     let pm_stage[setting] = -180
   end
 
@@ -111,7 +147,16 @@ let pm_stage_200_deg = pm_stage[0]
 let pm_stage_50_deg = pm_stage[1]
 let pm_loop_deg = vecmin(pm_loop)
 let pm_stage_deg = vecmin(pm_stage)
+let loop_gain_200_db = gain_loop[0]
+let loop_gain_50_db = gain_loop[1]
+let stage_loop_10hz_200_db = gain_stage[0]
+let stage_loop_10hz_50_db = gain_stage[1]
+let stage_loop_5mhz_200_db = band_stage[0]
+let stage_loop_5mhz_50_db = band_stage[1]
+let loop_gain_db = vecmin(gain_loop)
 print pm_loop_200_deg pm_loop_50_deg pm_stage_200_deg pm_stage_50_deg
-print pm_loop_deg pm_stage_deg
+print loop_gain_200_db loop_gain_50_db stage_loop_10hz_200_db stage_loop_10hz_50_db
+print stage_loop_5mhz_200_db stage_loop_5mhz_50_db
+print pm_loop_deg pm_stage_deg loop_gain_db
 .endc
 .end
