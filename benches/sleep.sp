@@ -1,34 +1,102 @@
-LucidEcho sleep: supply current in sleep with CLK at 50 MHz
-* lucidecho with the controller's gate-level netlist on the kit's standard cells.
-* The run starts in reset with EN low, RST_N rises at 100 ns, and the VDD current is
-* averaged from 0.5 to 1.5 us, 50 cycles of CLK. The VDDS pin and the source carry no
-* supply current.
+LucidEcho sleep: supply current in sleep with CLK at 50 MHz, entered from the awake state
+* Two lucidecho, one a setting (SEL low and high), each with the controller's gate-level
+* netlist on the kit's standard cells and its own supply. The supplies ramp up in 1 us
+* (started in reset at full supply, the gate-level operating point stopped the transient
+* in its first picoseconds); RST_N rises at 1.2 us with EN high (a cold wake; SEL high
+* takes the 50 Ohm setting within a few cycles of CLK); CLK
+* then stops while each amplifier is brought to its quiescent state, runs at 50 MHz from
+* 4 us, EN falls at 5 us, and each VDD current is averaged over 6 to 7 us, 50 cycles of CLK.
+* The VDDS pins and the sources carry no supply current.
+*
+* Quiescent start: the transient stops at 2.5 us and steps the DC sources at the far ends of
+* each source, VDDS bypass and load so that VDDS lands on the replica's rail VDDR (where
+* the loop puts it), the return on OUT, and the pin on OUT with no current in the coupling
+* capacitor (the source's level is the target less the capacitor's voltage); at 3.5 us it
+* does the same once more.
 .include ../design/spice/le_analog.sp
 .include ../design/spice/lucidecho.sp
 .include ../build/rtl/le_ctrl_gates.spice
 .include fixture.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-vsupply vdd 0 {vdd}
 vground vss 0 0
-vsource src 0 dc 0
-xfixture src drv pin out vdds vdd vss le_fixture rs=200
-xdut pin out vdd vss vdds en sel clk rst_n ready lucidecho
-
-vclock clk_src 0 pulse(0 {vdd} 10n 1n 1n 9n 20n)
-rclock clk_src clk 50
-vreset rst_src 0 pwl(0 0 100n 0 101n {vdd})
+vclock clk_src 0 pulse(0 {vdd} 1.1u 1n 1n 9n 20n 30)
+vclock_run clk_run clk_src pulse(0 {vdd} 4u 1n 1n 9n 20n)
+rclock clk_run clk 50
+vreset rst_src 0 pwl(0 0 1.2u 0 1.201u {vdd})
 rreset rst_src rst_n 50
-venable en_src 0 0
+venable en_src 0 pwl(0 {vdd} 5u {vdd} 5.001u 0)
 renable en_src en 50
-vselect sel_src 0 0
-rselect sel_src sel 50
+vsel_low sel_low_src 0 0
+rsel_low sel_low_src sel_low 50
+vsel_high sel_high_src 0 {vdd}
+rsel_high sel_high_src sel_high 50
+
+* 200 Ohm setting
+vsupply200 vdd200 0 pwl(0 0 1u {vdd})
+vsource200 src200 0 dc 0
+vreturn200 return200 0 dc {0.21*vdd}
+vbypass200 bypass200 0 dc 0
+xfixture200 src200 drv200 pin200 out200 vdds200 vdd200 vss return200 bypass200 le_fixture_core rs=200
+xdut200 pin200 out200 vdd200 vss vdds200 en sel_low clk rst_n ready200 lucidecho
+
+* 50 Ohm setting
+vsupply50 vdd50 0 pwl(0 0 1u {vdd})
+vsource50 src50 0 dc 0
+vreturn50 return50 0 dc {0.28*vdd}
+vbypass50 bypass50 0 dc 0
+xfixture50 src50 drv50 pin50 out50 vdds50 vdd50 vss return50 bypass50 le_fixture_core rs=200
+xdut50 pin50 out50 vdd50 vss vdds50 en sel_high clk rst_n ready50 lucidecho
+
 
 .control
-save i(vsupply)
-tran 1n 1.5u
-meas tran supply_avg avg i(vsupply) from=0.5u to=1.5u
-let sleep_ua = -1e6*supply_avg
-print sleep_ua
+save i(vsupply200) i(vsupply50)
+save v(pin200) v(out200) v(vdds200) v(drv200) v(xdut200.xanalog.xstage.vddr)
+save v(pin50) v(out50) v(vdds50) v(drv50) v(xdut50.xanalog.xstage.vddr)
+let bypass200_level = 0
+let bypass50_level = 0
+stop when time > 2.5u
+tran 0.1n 7u 0 10n
+let k = 0
+while k < 2
+  let last = length(time) - 1
+  let bypass200_level = bypass200_level + v(xdut200.xanalog.xstage.vddr)[last] - v(vdds200)[last]
+  let source200_level = v(out200)[last] - v(pin200)[last] + v(drv200)[last]
+  let return200_level = v(out200)[last]
+  let bypass50_level = bypass50_level + v(xdut50.xanalog.xstage.vddr)[last] - v(vdds50)[last]
+  let source50_level = v(out50)[last] - v(pin50)[last] + v(drv50)[last]
+  let return50_level = v(out50)[last]
+  alter vbypass200 dc = $&bypass200_level
+  alter vsource200 dc = $&source200_level
+  alter vreturn200 dc = $&return200_level
+  alter vbypass50 dc = $&bypass50_level
+  alter vsource50 dc = $&source50_level
+  alter vreturn50 dc = $&return50_level
+  delete all
+  if k = 0
+    stop when time > 3.5u
+  end
+  let k = k + 1
+  resume
+end
+if time[length(time) - 1] < 6.99u
+  echo "sleep: the transient ended early"
+  quit 1
+end
+meas tran supply200_avg avg i(vsupply200) from=6u to=7u
+meas tran supply50_avg avg i(vsupply50) from=6u to=7u
+meas tran pin200_avg avg v(pin200) from=4.5u to=5u
+meas tran out200_avg avg v(out200) from=4.5u to=5u
+meas tran pin50_avg avg v(pin50) from=4.5u to=5u
+meas tran out50_avg avg v(out50) from=4.5u to=5u
+let sleep_200_ua = -1e6*supply200_avg
+let sleep_50_ua = -1e6*supply50_avg
+let sleep_ua = sleep_200_ua
+if sleep_50_ua > sleep_ua
+  let sleep_ua = sleep_50_ua
+end
+let q_sleep_200_mv = 1000*abs(pin200_avg - out200_avg)
+let q_sleep_50_mv = 1000*abs(pin50_avg - out50_avg)
+print sleep_200_ua sleep_50_ua sleep_ua q_sleep_200_mv q_sleep_50_mv
 .endc
 .end

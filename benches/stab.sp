@@ -25,8 +25,6 @@ xbank bank_in out s200 s50 vss le_fbbank
 xbias vdd vss run run_b msel iota vref bias_ok le_bias
 xota vdd vss vmr vref ota_out iota run le_ota
 xhold vdd vss ota_out g_drive track track_b le_hold
-cw_in pin vss 60f
-cw_out out vss 60f
 cw_g g_load vss 20f
 
 * probes: g_drive -> g_load, bank_in -> pin

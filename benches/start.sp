@@ -1,8 +1,10 @@
 LucidEcho start: bias start-up from a supply ramp and from the EN edge
 * lucidecho with its controller (RTL through d_cosim), CLK held low. VDD, RST_N and EN ramp
 * together from 0 in 10 us; EN then falls at 30 us and rises at 40 us. The reference
-* current is MREF's drain current; the figure is the later of the two times from
-* the ramp's end or the EN edge to that current staying within 5% of its final value.
+* current is read as the drop across MREF's footer MFREF, in deep triode and so
+* proportional to it (the extracted stage renumbers its devices); the figure is the later
+* of the two times from the ramp's end or the EN edge to that current staying within 5% of
+* its final value.
 .include ../design/spice/le_analog.sp
 .include ../design/spice/lucidecho.sp
 .include ../design/spice/le_ctrl_cosim.sp
@@ -25,9 +27,9 @@ vselect sel_src 0 0
 rselect sel_src sel 50
 
 .control
-save @n.xdut.xanalog.xstage.xmref.nsg13_lv_nmos[ids]
+save v(xdut.xanalog.xstage.nsref)
 tran 2n 50u 0 20n
-let iref = @n.xdut.xanalog.xstage.xmref.nsg13_lv_nmos[ids]
+let iref = v(xdut.xanalog.xstage.nsref)
 meas tran iref_ramp avg iref from=28u to=30u
 meas tran iref_edge avg iref from=48u to=50u
 let ramp_last = 10u

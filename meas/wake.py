@@ -4,15 +4,22 @@ settled value before sleep."""
 import math
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from meas.raw import MeasError, axis, folder, from_environment, main, number, parse_specs, parser, read
 
-SAMPLES_PER_PERIOD = 64
+SAMPLES_PER_PERIOD = 200
 REFERENCE_PERIODS = 5
 GUARD_PERIODS = 0.25     # keeps the reference clear of the enable's edge
-COARSEST_STEP = 0.1      # of a tone period; linear resampling is exact enough below it
+COARSEST_STEP = 0.05     # of a tone period; a cubic through the points holds the tone there
 PIN_RIPPLE = 0.05        # a one-period lock-in ripples when the tone is not at --tone
 SLEEP_DROP_DB = 6.0      # least fall of the gain in the middle of the sleep
+KNOT = 5                 # samples between the gain's knots: 5 ns at 5 MHz
+# (periods, level terms): a level of n terms needs n zero crossings of the tone in the fit.
+# The long fit holds a curved level; the short one reads up to an event nearer the edge.
+FITS = ((2, 3), (1, 2))
+MISFIT = 0.02            # largest misfit of a fit that is read, of the tone before the sleep
+BRIDGE = 0.1             # of a tone period: unread knots amid knots in the band (a level step)
 
 
 def edges(time, enable, threshold):
@@ -46,10 +53,76 @@ def lock_in(time, signal, tone):
     return centres, np.hypot(in_phase, quadrature)
 
 
+def resample(time, signal, tone, start, stop):
+    """The signal from start to stop on an even grid of SAMPLES_PER_PERIOD a period, through a
+    cubic; with the grid's knots, every KNOT samples."""
+    step = 1 / tone / SAMPLES_PER_PERIOD
+    grid = start + step * np.arange(int((stop - start) / step + 1e-9) + 1)
+    near = np.nonzero((time >= start - 4 / tone) & (time <= stop + 4 / tone))[0]
+    near = near[np.concatenate([[True], np.diff(time[near]) > 0])]
+    return grid, CubicSpline(time[near], signal[near])(grid), grid[::KNOT]
+
+
+def tone_fit(time, signal, tone, start, stop):
+    """Amplitude and phase of a steady tone, a cos(wt + phase), over a quadratic level."""
+    grid, samples, _ = resample(time, signal, tone, start, stop)
+    u = (grid - grid.mean()) / (stop - start)
+    angle = 2 * np.pi * tone * grid
+    basis = np.column_stack([np.ones(u.size), u, u**2, np.cos(angle), np.sin(angle)])
+    c = np.linalg.lstsq(basis, samples, rcond=None)[0]
+    return math.hypot(c[3], c[4]), math.atan2(-c[4], c[3])
+
+
+def envelope(grid, samples, knots, tone, phase, misfit, periods, terms):
+    """At each knot, the tone's amplitude in the given phase, from fits over 'periods' tone
+    periods of a level of 'terms' polynomial terms plus the tone times an amplitude piecewise
+    linear on the knots; NaN where no fit holding the knot fits within misfit (V). A knot takes
+    its value from the fit that fits and centres it best."""
+    n = periods * SAMPLES_PER_PERIOD + 1
+    span = np.arange(n)
+    count = (n - 1) // KNOT + 1
+    firsts = np.arange(0, grid.size - n + 1, KNOT)
+    amplitude = np.full(knots.size, np.nan)
+    if firsts.size == 0:
+        return amplitude
+    u = (span - (n - 1) / 2) / (n - 1)
+    level = np.column_stack([u**j for j in range(terms)])
+    hats = np.clip(1 - np.abs(span[:, None] - KNOT * np.arange(count)[None, :]) / KNOT, 0, None)
+    fits = np.empty((firsts.size, count))
+    worst = np.empty(firsts.size)
+    # Fits that start at the same phase of the tone share a basis.
+    for offset in range(0, SAMPLES_PER_PERIOD, KNOT):
+        which = np.nonzero(firsts % SAMPLES_PER_PERIOD == offset)[0]
+        if which.size == 0:
+            continue
+        carrier = np.cos(2 * np.pi * tone * grid[offset + span] + phase)
+        basis = np.column_stack([level, hats * carrier[:, None]])
+        windows = samples[firsts[which, None] + span[None, :]]
+        # einsum, not BLAS: threaded BLAS stalls on these small products on a busy host.
+        solver = np.linalg.solve(np.einsum("ji,jk->ik", basis, basis), basis.T)
+        coefficients = np.einsum("wj,ij->wi", windows, solver)
+        worst[which] = np.max(np.abs(windows - np.einsum("wi,ji->wj", coefficients, basis)), axis=1)
+        fits[which] = coefficients[:, terms:]
+    good = np.nonzero(worst <= misfit)[0]
+    for place in sorted(range(count), key=lambda k: -abs(k - (count - 1) / 2)):
+        amplitude[good + place] = fits[good, place]
+    return amplitude
+
+
+def amplitude_at_knots(time, signal, tone, phase, start, stop, misfit):
+    """Knots from start to stop and the amplitude there: from the long fit, else the short one."""
+    grid, samples, knots = resample(time, signal, tone, start, stop)
+    amplitude = np.full(knots.size, np.nan)
+    for periods, terms in FITS:
+        unread = np.isnan(amplitude)
+        amplitude[unread] = envelope(grid, samples, knots, tone, phase, misfit, periods, terms)[unread]
+    return knots, amplitude
+
+
 def check_step(time, start, stop, period, path):
     inside = (time >= start) & (time <= stop)
     steps = np.diff(time[inside])
-    if steps.size and steps.max() > COARSEST_STEP * period:
+    if steps.size and steps.max() > COARSEST_STEP * period * (1 + 1e-6):
         raise MeasError(
             f"{path}: time step {steps.max() * 1e9:.3g} ns is too coarse for the tone "
             f"(at most {COARSEST_STEP * period * 1e9:.3g} ns)")
@@ -57,7 +130,10 @@ def check_step(time, start, stop, period, path):
 
 def wake_time(path, tone, vdd, tolerance_db=0.5, pin_name="v(pin)", out_name="v(out)", window=None):
     """Wake time in seconds, and whether it is only a lower bound. window (start, stop) in
-    seconds takes one sleep out of a record that holds several."""
+    seconds takes one sleep out of a record that holds several. The gain after the edge is
+    read on knots 5 ns apart (at 5 MHz), each tone held in the phase it had before the sleep:
+    with the phase known, a slow level and a fast gain part within a period. The figure is
+    the first knot read in the band for good; a knot where no fit fits counts as outside."""
     vectors = read(path, ["time", "v(en)", pin_name, out_name])
     vectors["v(pin)"], vectors["v(out)"] = vectors[pin_name], vectors[out_name]
     if window is not None:
@@ -119,17 +195,42 @@ def wake_time(path, tone, vdd, tolerance_db=0.5, pin_name="v(pin)", out_name="v(
     if np.max(gain_db[asleep]) > reference_db - SLEEP_DROP_DB:
         raise MeasError(f"{path}: the gain does not drop by {SLEEP_DROP_DB:g} dB in sleep: no sleep and wake in the record")
 
-    times, error = centres[after], np.abs(gain_db[after] - reference_db)
-    outside = np.nonzero(~(error <= tolerance_db))[0]
-    if outside.size == 0:
-        return times[0] - rise, False
-    last = outside[-1]
-    if last == times.size - 1:
+    # The gain at each knot, with each tone in the phase it had before the sleep.
+    amplitudes = {}
+    for name in ("v(pin)", "v(out)"):
+        size, phase = tone_fit(time, vectors[name], tone, start, stop)
+        before_knots = amplitude_at_knots(time, vectors[name], tone, phase, start, stop, MISFIT * size)[1]
+        if np.any(np.isnan(before_knots)):
+            raise MeasError(f"{path}: {name} before the sleep is not a steady tone over a slow level")
+        knots, after_knots = amplitude_at_knots(time, vectors[name], tone, phase, rise, time[-1], MISFIT * size)
+        amplitudes[name] = before_knots, after_knots
+    settled_db = 20 * math.log10(np.mean(amplitudes["v(out)"][0] / amplitudes["v(pin)"][0]))
+    ratio = amplitudes["v(out)"][1] / amplitudes["v(pin)"][1]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        error = np.where(ratio > 0, np.abs(20 * np.log10(ratio) - settled_db), np.inf)
+    unread = np.isnan(ratio)
+    if np.all(unread):
+        raise MeasError(f"{path}: the gain cannot be read after the wake: no fit of a tone over a slow level")
+    settled = ~unread & (error <= tolerance_db)
+    # A short unread run amid knots in the band is a step of the level, not of the gain.
+    bridge = BRIDGE * SAMPLES_PER_PERIOD / KNOT
+    runs = np.diff(np.concatenate([[0], unread.astype(int), [0]]))
+    for first, end in zip(np.nonzero(runs == 1)[0], np.nonzero(runs == -1)[0]):
+        if first > 0 and end < unread.size and settled[first - 1] and settled[end] and end - first <= bridge:
+            settled[first:end] = True
+
+    unsettled = np.nonzero(~settled)[0]
+    if unsettled.size == 0:
+        return knots[0] - rise, False
+    last = unsettled[-1]
+    if last == knots.size - 1:
         return time[-1] - rise, True
-    # The crossing between the last window outside and the first one inside for good.
+    if unread[last]:
+        return knots[last + 1] - rise, False
+    # The crossing between the last knot outside and the first one inside for good.
     low, high = error[last], error[last + 1]
     fraction = 1.0 if not np.isfinite(low) else (low - tolerance_db) / (low - high)
-    return times[last] + fraction * (times[last + 1] - times[last]) - rise, False
+    return knots[last] + fraction * (knots[last + 1] - knots[last]) - rise, False
 
 
 def measure(argv=None):

@@ -32,7 +32,8 @@ module le_ctrl (
   logic wake_cold;                      // this wake recloses the hold switch at once
   logic linked;                         // hold switch reclosed
   logic [5:0] reconnect;
-  logic [2:0] overlap;
+  logic [1:0] overlap;                  // cycles since the make
+  logic both;                           // both feedback switches on
   logic reset_n;                        // rst_n to the flip-flops
   logic wake_n;                         // low in sleep and reset
 
@@ -55,12 +56,14 @@ module le_ctrl (
     if (!run) wake_cold = cold | (sel ^ msel);
 
   assign track = run & (linked | wake_cold | bias_ok);
-  assign ready = track & (overlap == 3'd0) & ~(sel ^ msel);
+  assign both = s200 & s50;
+  assign ready = track & ~both & ~(sel ^ msel);
 
-  assign busy = ~awake | ~linked | cold | (overlap != 3'd0) | (sel_sync ^ msel);
+  assign busy = ~awake | ~linked | cold | both | (sel_sync ^ msel);
 
-  // In sleep only gate_awake sees CLK: gate_busy hangs on its output.
-  le_ctrl_clock_gate gate_awake (.clk(clk), .enable(run), .gated(clock_awake));
+  // In sleep only gate_awake sees CLK, through static gates whose outputs stand still;
+  // gate_busy hangs on its output.
+  le_ctrl_sleep_gate gate_awake (.clk(clk), .enable(run), .gated(clock_awake));
   le_ctrl_clock_gate gate_busy (.clk(clock_awake), .enable(busy), .gated(clock_busy));
 
   // Sleep is the reset of the wake state; its release is synchronised by awake.
@@ -76,7 +79,8 @@ module le_ctrl (
     if (!wake_n) begin
       reconnect <= '0;
       linked <= 1'b0;
-    end else if (awake && !linked) begin
+    end else if (awake) begin
+      // past the link the count is never read
       reconnect <= reconnect + 6'd1;
       if (wake_cold || bias_sync || reconnect == 6'(ReconnectCycles - 1)) linked <= 1'b1;
     end
@@ -89,7 +93,8 @@ module le_ctrl (
     if (!reset_n) {sel_sync, sel_meta} <= 2'b00;
     else {sel_sync, sel_meta} <= {sel_meta, sel};
 
-  // Make before break; a change during the overlap waits for the break.
+  // Make before break; a change during the overlap waits for the break. The overlap is
+  // counted while both switches are on and wraps to zero at the break.
   always_ff @(posedge clock_busy or negedge reset_n)
     if (!reset_n) begin
       s200 <= 1'b1;
@@ -97,9 +102,9 @@ module le_ctrl (
       msel <= 1'b0;
       overlap <= '0;
     end else if (awake) begin
-      if (overlap != 3'd0) begin
-        overlap <= overlap - 3'd1;
-        if (overlap == 3'd1) begin
+      if (both) begin
+        overlap <= overlap + 2'd1;
+        if (overlap == 2'(OverlapCycles - 1)) begin
           s200 <= ~msel;
           s50 <= msel;
         end
@@ -107,7 +112,6 @@ module le_ctrl (
         msel <= sel_sync;
         s200 <= 1'b1;
         s50 <= 1'b1;
-        overlap <= 3'(OverlapCycles);
       end
     end
 
@@ -123,6 +127,31 @@ module le_ctrl_clock_gate (
   sg13g2_lgcp_1 gate (.GCLK(gated), .CLK(clk), .GATE(enable));
 `else
   logic enable_held;
+  always_latch
+    if (!clk) enable_held = enable;
+  assign gated = clk & enable_held;
+`endif
+endmodule
+
+// Clock gate on CLK whose latch is shut in sleep: it opens only while CLK is low and either
+// the enable or the held enable is high, so the enable still changes only in CLK's low phase
+// and no node behind the two CLK-facing static gates moves once enable and latch are low.
+// The kit's sg13g2_lgcp_1 inverts CLK twice inside whatever its GATE (1.5 uA at ff_hot,
+// 50 MHz).
+module le_ctrl_sleep_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+  logic enable_held;
+`ifdef SYNTHESIS
+  logic idle, open;
+  sg13g2_nor2_1 rest (.Y(idle), .A(enable), .B(enable_held));
+  sg13g2_nor2_1 window (.Y(open), .A(clk), .B(idle));       // CLK on the supply-side PMOS
+  sg13g2_dlhq_1 hold (.Q(enable_held), .D(enable), .GATE(open));
+  sg13g2_and2_1 gate (.X(gated), .A(enable_held), .B(clk)); // CLK on the ground-side NMOS
+`else
+  // The same function: the latch's extra shut state changes nothing, since it holds the enable
   always_latch
     if (!clk) enable_held = enable;
   assign gated = clk & enable_held;

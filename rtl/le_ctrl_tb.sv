@@ -109,7 +109,7 @@ module le_ctrl_tb;
   always @(posedge dut.clock_awake or posedge dut.clock_busy)
     if (!run && !run_late) sleep_edges++;
   always @(posedge dut.clock_busy) busy_edges++;
-  wire [17:0] flops = {dut.awake_meta, dut.awake, dut.sel_meta, dut.sel_sync, dut.bias_meta,
+  wire [16:0] flops = {dut.awake_meta, dut.awake, dut.sel_meta, dut.sel_sync, dut.bias_meta,
                        dut.bias_sync, dut.cold, dut.linked, dut.reconnect, dut.overlap};
   wire [2:0] bank = {dut.s200, dut.s50, dut.msel};
   always @(flops, bank) if (!run && rst_n && $realtime > sleep_since) sleep_toggles++;

@@ -65,26 +65,33 @@ def failed(result):
 
 
 def write_wake(path, tau, depth, level=1.0, tone=5e6, fall=2e-6, rise=6e-6, end=11e-6,
-               enable=(1, 0, 1), drift=0.0, sleep_gain=0.05, suffix=""):
+               enable=(1, 0, 1), drift=0.0, sleep_gain=0.05, suffix="", gain=None, shift=None,
+               steps=(0.5e-9, 1.5e-9)):
     """A transient raw file, as spicelib writes it: a tone at the pin, and at the output a
     gain of 10 that sleeps between the enable's edges and recovers after the rising one as
-    level * (1 - depth * exp(-t / tau)); the output's level sits 'drift' off in sleep and
-    returns with the same time constant. Time steps are uneven, as a simulator's are."""
-    steps = np.random.default_rng(7).uniform(0.5e-9, 1.5e-9, int(end / 1e-9 * 1.2))
+    level * (1 - depth * exp(-t / tau)), or as 10 * gain(t) if gain is given; the output's
+    level sits 'drift' off in sleep and returns with the same time constant, and moves by
+    shift(t) after the rising edge if shift is given. Time steps are uneven, as a simulator's
+    are, drawn between the two of 'steps'."""
+    steps = np.random.default_rng(7).uniform(*steps, int(end / steps[0] * 1.2))
     time = np.concatenate([[0.0], np.cumsum(steps)])
-    time = time[time <= end]
+    ramp = 1e-9
+    # Points at the enable's corners, as a simulator's breakpoints put them.
+    time = np.union1d(time[time <= end], [fall - ramp, fall + ramp, rise - ramp, rise + ramp])
     vdd = 1.2
     states = np.array(enable, dtype=float) * vdd
-    ramp = 1e-9
     en = np.interp(time, [0, fall - ramp, fall + ramp, rise - ramp, rise + ramp, end],
                    [states[0], states[0], states[1], states[1], states[2], states[2]])
     after = np.clip(time - rise, 0, None)
-    gain = np.where(time < fall, 10.0, sleep_gain)
-    gain = np.where(time >= rise, 10.0 * level * (1 - depth * np.exp(-after / tau)), gain)
+    recovery = 10.0 * level * (1 - depth * np.exp(-after / tau)) if gain is None else 10.0 * gain(after)
+    output_gain = np.where(time < fall, 10.0, sleep_gain)
+    output_gain = np.where(time >= rise, recovery, output_gain)
     offset = np.where(time < fall, 0.0, drift * np.exp(-after / tau))
+    if shift is not None:
+        offset = offset + np.where(time >= rise, shift(after), 0.0)
     phase = 2 * np.pi * tone * time
     traces = {"time": time, "v(en)": en, f"v(pin{suffix})": 0.40 + 0.01 * np.sin(phase),
-              f"v(out{suffix})": 0.45 + offset + gain * 0.01 * np.sin(phase + np.pi + 0.3)}
+              f"v(out{suffix})": 0.45 + offset + output_gain * 0.01 * np.sin(phase + np.pi + 0.3)}
     raw = RawWrite()
     for name, values in traces.items():
         raw.add_trace(Trace(name, values, numerical_type="double" if name == "time" else "real"))

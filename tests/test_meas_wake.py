@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from conftest import failed, figures, write_wake
@@ -110,3 +111,60 @@ def test_short_record_before_sleep_fails(tmp_path, measure):
     line = failed(measure("wake", "--dir", tmp_path, "--tone", 5e6, "--vdd", 1.2,
                           "wake_us:short.raw"))
     assert "before the falling edge" in line
+
+
+def wake_us(tmp_path, measure, name, **shape):
+    write_wake(tmp_path / f"{name}.raw", shape.pop("tau", 0.5e-6), shape.pop("depth", 0.8), **shape)
+    return figures(measure("wake", "--dir", tmp_path, "--tone", 5e6, "--vdd", 1.2,
+                           f"wake_us:{name}.raw"))["wake_us"]
+
+
+@pytest.mark.parametrize("steps", [(0.5e-9, 1.5e-9), (5e-9, 10e-9)])
+def test_recovery_faster_than_a_period(tmp_path, measure, steps):
+    # 80 ns, well inside one 200 ns period of the tone, also from steps of up to 10 ns; a
+    # factor of 2 in tau reads 40 or 160 ns.
+    value = wake_us(tmp_path, measure, "fast", tau=30e-9, steps=steps)
+    assert value == pytest.approx(expected_us(30e-9, 0.8), abs=0.003)
+
+
+@pytest.mark.parametrize("shift", [0.2, -0.2])
+def test_gain_and_level_step_together(tmp_path, measure, shift):
+    # The gain returns from a third to full at 60 ns as the output's level steps back by
+    # 20 times the tone; the figure is the first knot (5 ns apart) read in the band.
+    value = wake_us(tmp_path, measure, "step", gain=lambda t: np.where(t < 60e-9, 0.3, 1.0),
+                    shift=lambda t: np.where(t < 60e-9, shift, 0.0))
+    assert 0.060 <= value <= 0.066
+
+
+@pytest.mark.parametrize("when", [0.0, 300e-9])
+@pytest.mark.parametrize("shift", [0.3, -0.3])
+def test_level_step_alone_is_no_delay(tmp_path, measure, when, shift):
+    # The gain is back at the edge; the output's level, 30 times the tone, steps at the edge
+    # or well after it. Read as gain, the step would give 'when' or more.
+    value = wake_us(tmp_path, measure, "level", gain=np.ones_like,
+                    shift=lambda t: np.where(t < when, shift, 0.0) if when else np.full_like(t, shift))
+    assert value <= 0.0055
+
+
+@pytest.mark.parametrize("peak_db", [1.5, -1.5])
+def test_excursion_after_return_counts(tmp_path, measure, peak_db):
+    # Back in the band at once, then a swing of 1.5 dB either way centred at 60 ns (20 ns
+    # wide) leaves the band until 60 ns + 20 ns sqrt(ln(swing / band edge)).
+    swing = 10 ** (peak_db / 20) - 1
+    edge = 1 / TOLERANCE - 1 if peak_db > 0 else 1 - TOLERANCE
+    value = wake_us(tmp_path, measure, "swing",
+                    gain=lambda t: 1 + swing * np.exp(-((t - 60e-9) / 20e-9) ** 2))
+    assert value == pytest.approx(0.060 + 0.020 * math.sqrt(math.log(abs(swing) / edge)), abs=0.003)
+
+
+def test_coarse_steps_fail(tmp_path, measure):
+    write_wake(tmp_path / "coarse.raw", 0.5e-6, 0.8, steps=(10e-9, 14e-9))
+    line = failed(measure("wake", "--dir", tmp_path, "--tone", 5e6, "--vdd", 1.2, "wake_us:coarse.raw"))
+    assert "too coarse" in line
+
+
+def test_level_that_never_settles_fails(tmp_path, measure):
+    # A level ringing at 13 MHz, 30 times the tone, hides the tone for the whole record.
+    write_wake(tmp_path / "ring.raw", 0.5e-6, 0.8, shift=lambda t: 0.3 * np.sin(2 * np.pi * 13e6 * t))
+    line = failed(measure("wake", "--dir", tmp_path, "--tone", 5e6, "--vdd", 1.2, "wake_us:ring.raw"))
+    assert "cannot be read" in line

@@ -8,9 +8,7 @@ xbias VDD VSS RUN RUN_B MSEL IOTA VREF BIAS_OK le_bias
 xota VDD VSS VMR VREF OTA_OUT IOTA RUN le_ota
 xhold VDD VSS OTA_OUT G TRACK TRACK_B le_hold
 
-* estimated wire loads
-cw_in IN VSS 60f
-cw_out OUT VSS 60f
+* estimated wire loads between the blocks; IN and OUT lie inside the drawn core
 cw_g G VSS 20f
 cw_vmr VMR VSS 10f
 cw_vref VREF VSS 10f

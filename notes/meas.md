@@ -30,3 +30,22 @@ the devices' own ro is 1.3 kOhm at 0.31 mA and 0.55 kOhm at 0.89 mA, so RL' of 1
 for 200 Ohm only. Longer channels, from the same script: L 0.35 um gives gamma 1.1 / 1.4, NF
 2.9 / 4.9 dB hot, ro 2.6 / 1.1 kOhm, with W 240 um (MN) and 830 um (MP), which input
 capacitance must then allow.
+
+## Wake read at the lock-in's floor
+All twelve wake figures of a sign-off run read 0.200 to 0.203 us with the 5 MHz tone. Cause:
+the one-period lock-in trusts an amplitude only once its window lies after the edge, so no
+figure can be below one period. A short free fit of level and tone is no cure: below a period
+a ramp of the level looks like the tone's quadrature, and a gain moving within the window
+biases the amplitude by about (dg/dt)/(g w), +1 dB at the crossing of a 30 ns recovery. Fix:
+each tone is held in the phase it had before the sleep (a real gain: a level can then be
+taken for gain only where the tone crosses zero), the level is a polynomial over the fit,
+with fewer terms than the tone's zero crossings in it, and the gain is piecewise linear on
+knots 5 ns apart. Fits of two periods (quadratic level) and, where those misfit, one period
+(linear level) slide by one knot; a knot no fit reads counts as outside the band. A 30 ns
+recovery (80 ns wake) now reads 79.3 ns, also from steps of 10 ns through a cubic; a linear
+interpolation read the same record 2 ns late, its gain before the sleep 0.25 dB
+uneven. The bench's tt run reads 15.8, 16.1 and 10.0 ns: the output's level settles in about
+15 ns after EN, and the gain is read in the band from the first knot the level allows.
+Limits: a level that moves on the tone's own time scale reads late (a 0.1 V level settling
+with 30 ns reads 94 ns against 80), and a level step within one period of the edge hides
+the gain until the step (a step at 60 ns with the gain already back reads 65 ns).

@@ -17,3 +17,35 @@ Ohm, its wake read as a lower bound of 10 us at ff_hot: VDDS was still falling 1
 **Fix.** The CLK-stopped sleep comes before the setting change, 60 us after the first wake.
 The settling of VDDS after a change from 50 to 200 Ohm (tens of us) is a stated behaviour,
 not bound by a row.
+
+# Wake, power and sleep benches: a mis-biased stage compared with itself
+
+**Seen.** The wake bench started in reset with only VDDS pre-charged. The 100 nF coupling
+capacitor charges through RF (about 250 us in the 200 Ohm setting) and the load's 10 uF
+return through 5 kOhm (50 ms), so neither reached the quiescent level in the record. At tt,
+before the first sleep, the pin sat at 218 mV and OUT at 306 mV against Vq = 249 mV, about
+60 uA flowed into the load's return, and the gain before the sleep was 18.9 dB against the
+ac bench's 20.6 dB. The wake rows compared that state with itself, and the IN drifts of 8 to
+44 mV were the capacitor still charging. VDDS was also still moving 1.6 mV in 5 us.
+
+**Fix.** The load returns to a DC source, and the far ends of the source and of the VDDS
+bypass sit on DC sources too. The transient stops after each wake into a setting and steps
+those sources so that the pin, VDDS and the return land on the quiescent levels with no
+current in any capacitor, then once more onto the amplifier's own output level. The wake
+bench takes the first targets from static copies of le_analog in the same deck, one a
+setting; their tone gives the small-signal gain that the gain before each sleep is held to
+(0.2 dB), and |pin - OUT| and |OUT - return| before each sleep are held to 5 mV.
+
+**Met on the way.**
+- An `op` or `ac` before the transient starts the Icarus co-simulation, and the transient
+  then has no controller ("This VVP simulation has already run"). The copies' levels are
+  read from the transient itself: they rest at their operating point throughout.
+- The first step of the source's level moved the pin by only half of it: the pin is the
+  matched input, about Rs to ground, not a floating node. The level must be the target less
+  the coupling capacitor's present voltage, v(pin) - v(drv), not the old level plus the error.
+- Ideal sources straight on the copies' control gates stopped every transient within its
+  first picoseconds ('timestep too small' on those sources). Each control bit now comes
+  through 100 Ohm, as from a logic cell, in every bench.
+- The gate-level controller started in reset at full supply stopped the sleep bench in its
+  first picoseconds at tt (and at 0.3 us before). Its supplies now ramp up from zero, with
+  RST_N released after the ramp.
