@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 DRAWN := le_stage le_fbbank
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlists layout extracted layout-png rtl logic tt test signoff clean
+.PHONY: all deps netlists layout extracted layout-png rtl logic tt test signoff crossings clean
 
 BENCHES := ac noise headroom stab start power wake sleep logic
 
@@ -23,9 +23,10 @@ $(BUILD)/deps.stamp: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# the whole circuit at the typical corner, every bench, with its rows
+# the whole circuit at the typical corner, every bench, then the table of its rows
 tt: all
-	for bench in $(BENCHES); do signoff sim signoff/lucidecho.toml $$bench --corner tt --samples 0 || exit 1; done
+	signoff sim signoff/lucidecho.toml $(BENCHES) --corner tt --samples 0 --out $(BUILD)/signoff/tt
+	cat $(BUILD)/signoff/tt/spec/table.md
 
 netlists: $(NETLISTS)
 
@@ -92,6 +93,20 @@ test: all
 
 signoff: all
 	signoff run signoff/lucidecho.toml
+
+# the corner crossings, once outside CI: two runs at a time, the sleep bench last
+crossings: all
+	rm -rf $(BUILD)/crossings
+	mkdir -p $(BUILD)/crossings
+	for phase in first last; do \
+		$(PYTHON) sweeps/crossings.py --runs $$phase | xargs -P 2 -L 1 sh -c \
+			'out=$(BUILD)/crossings/$$0_$$1; start=$$(date +%s); \
+			signoff sim sweeps/crossings.toml $$0 --corner $$1 --samples 0 --out $$out > $$out.log 2>&1; \
+			echo "exit = $$? start = $$start end = $$(date +%s)" >> $$out.log; \
+			mkdir -p $$out; mv $$out.log $$out/sim.log; tail -n 1 $$out/sim.log | sed "s/^/$$0 $$1: /"' \
+			|| exit 1; \
+	done
+	$(PYTHON) sweeps/crossings.py docs/crossings_results.md
 
 clean:
 	rm -rf $(BUILD)

@@ -3,7 +3,7 @@ LucidEcho headroom: saturation margins, switch resistance and the bias point
 * is read from a sense finger (one 10 um finger of MN or MP) held by copies of the stage's
 * own terminal voltages: same bias, same vdsat. The main/replica current ratio is 8 V(NS)/
 * V(NSR), the footers being one finger size in deep triode; the stage current is 48 times
-* the sense finger's. Switch resistance is the ratio of the 1 MHz signal across the selected
+* the sense finger's, and MSP's resistance is its drop over that current. Switch resistance is the ratio of the 1 MHz signal across the selected
 * switch to that across its RF, in normal operation.
 .include ../design/spice/le_analog.sp
 .include fixture.sp
@@ -42,7 +42,8 @@ let vdds_200_v = v(vdds)
 let hdr_200_vsd_mv = 1000*(v(vdd) - v(vdds))
 let ratio_200 = 8*v(xdut.xstage.ns)/v(xdut.xstage.nsr)
 let stage_200_ma = 48000*@n.xsense_n.nsg13_lv_nmos[ids]
-print sat_200_mv g_200_v vq_200_v vdds_200_v hdr_200_vsd_mv ratio_200 stage_200_ma
+let msp_200_ohm = (v(vdds) - v(xdut.xstage.ps))/(48*@n.xsense_n.nsg13_lv_nmos[ids])
+print sat_200_mv g_200_v vq_200_v vdds_200_v hdr_200_vsd_mv ratio_200 stage_200_ma msp_200_ohm
 ac lin 1 1e6 1e6
 let ron_200_pct = 100*abs(v(xdut.xbank.r200_s) - v(pin))/abs(v(out) - v(xdut.xbank.r200_s))
 print ron_200_pct
@@ -63,7 +64,8 @@ let vdds_50_v = v(vdds)
 let hdr_50_vsd_mv = 1000*(v(vdd) - v(vdds))
 let ratio_50 = 8*v(xdut.xstage.ns)/v(xdut.xstage.nsr)
 let stage_50_ma = 48000*@n.xsense_n.nsg13_lv_nmos[ids]
-print sat_50_mv g_50_v vq_50_v vdds_50_v hdr_50_vsd_mv ratio_50 stage_50_ma
+let msp_50_ohm = (v(vdds) - v(xdut.xstage.ps))/(48*@n.xsense_n.nsg13_lv_nmos[ids])
+print sat_50_mv g_50_v vq_50_v vdds_50_v hdr_50_vsd_mv ratio_50 stage_50_ma msp_50_ohm
 ac lin 1 1e6 1e6
 let ron_50_pct = 100*abs(v(xdut.xbank.r50_s) - v(pin))/abs(v(out) - v(xdut.xbank.r50_s))
 print ron_50_pct

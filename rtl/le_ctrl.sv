@@ -61,8 +61,8 @@ module le_ctrl (
 
   assign busy = ~awake | ~linked | cold | both | (sel_sync ^ msel);
 
-  // In sleep only gate_awake sees CLK, through static gates whose outputs stand still;
-  // gate_busy hangs on its output.
+  // In sleep only gate_awake sees CLK, through one AND whose output stands still; gate_busy
+  // hangs on its output.
   le_ctrl_sleep_gate gate_awake (.clk(clk), .enable(run), .gated(clock_awake));
   le_ctrl_clock_gate gate_busy (.clk(clock_awake), .enable(busy), .gated(clock_busy));
 
@@ -133,11 +133,12 @@ module le_ctrl_clock_gate (
 `endif
 endmodule
 
-// Clock gate on CLK whose latch is shut in sleep: it opens only while CLK is low and either
-// the enable or the held enable is high, so the enable still changes only in CLK's low phase
-// and no node behind the two CLK-facing static gates moves once enable and latch are low.
-// The kit's sg13g2_lgcp_1 inverts CLK twice inside whatever its GATE (1.5 uA at ff_hot,
-// 50 MHz).
+// Clock gate on CLK whose inner nodes stand still in sleep. Only the AND `early` sees CLK, and
+// its output is held low once the enable and the held enable are low. The latch opens only
+// while `early` and its delayed copy `late` are both low, and the output is the held enable
+// ANDed with `late`, so the held enable settles before the output can rise (as in a
+// two-phase clock). A NOR of CLK as the latch's gate, without the delay, let an EN edge up
+// to 80 ps before CLK's rise make a runt of 0.4 V (ff_hot).
 module le_ctrl_sleep_gate (
     input  logic clk,
     input  logic enable,
@@ -145,13 +146,17 @@ module le_ctrl_sleep_gate (
 );
   logic enable_held;
 `ifdef SYNTHESIS
-  logic idle, open;
+  logic idle, active, early, late, open;
   sg13g2_nor2_1 rest (.Y(idle), .A(enable), .B(enable_held));
-  sg13g2_nor2_1 window (.Y(open), .A(clk), .B(idle));       // CLK on the supply-side PMOS
+  sg13g2_inv_1 wake (.Y(active), .A(idle));
+  sg13g2_and2_1 front (.X(early), .A(active), .B(clk));      // CLK on the ground-side NMOS
+  sg13g2_dlygate4sd1_1 spacer (.X(late), .A(early));          // covers the latch's closing
+  sg13g2_nor3_1 window (.Y(open), .A(early), .B(late), .C(idle));
   sg13g2_dlhq_1 hold (.Q(enable_held), .D(enable), .GATE(open));
-  sg13g2_and2_1 gate (.X(gated), .A(enable_held), .B(clk)); // CLK on the ground-side NMOS
+  sg13g2_and2_1 gate (.X(gated), .A(enable_held), .B(late));
 `else
-  // The same function: the latch's extra shut state changes nothing, since it holds the enable
+  // The same function: the latch's extra shut state changes nothing, since it holds the
+  // enable, and the delay moves both edges alike
   always_latch
     if (!clk) enable_held = enable;
   assign gated = clk & enable_held;

@@ -8,7 +8,7 @@
 * awake_<k>_ua: over the 60 ns before the edge, the timer counting.
 * <net>_<k>_min_ns: the shortest high phase at mid-rail of each flip-flop clock net among the
 * pulses from 305 ns on; <net>_<k>_pulses: how many there were; <net>_<k>_partial: pulses that
-* pass 0.1 vdd but not mid-rail, runts too small to time.
+* pass 0.1 vdd but not mid-rail, runts too small to time. About 30 min on one thread.
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
 .param vdd=1.32
 .temp 85

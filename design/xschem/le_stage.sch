@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 220 370 0 1 {name=l28 lab=VDDS}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l29 lab=RUN_B}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l30 lab=PS}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l31 lab=VDDS}
-T {MSP: 960/0.13 -- about 3.5 Ohm at ss_cold, where its VSG is only VDDS; opens the pin from MP in sleep} 270 380 0 0 0.2 0.2 {}
+T {MSP: 960/0.13 -- 6.7 / 4.0 Ohm at ss_cold (200 / 50 Ohm), its VSG only VDDS: 3% / 6% of MP 1/gm; opens the pin from MP in sleep} 270 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 550 0 0 {name=MP l=0.35u w=720u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 520 0 1 {name=l32 lab=PS}
 C {devices/lab_pin.sym} 180 550 0 0 {name=l33 lab=IN}
