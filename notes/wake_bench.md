@@ -46,6 +46,13 @@ setting; their tone gives the small-signal gain that the gain before each sleep 
 - Ideal sources straight on the copies' control gates stopped every transient within its
   first picoseconds ('timestep too small' on those sources). Each control bit now comes
   through 100 Ohm, as from a logic cell, in every bench.
-- The gate-level controller started in reset at full supply stopped the sleep bench in its
-  first picoseconds at tt (and at 0.3 us before). Its supplies now ramp up from zero, with
-  RST_N released after the ramp.
+- The sleep bench with the gate-level controller did not get that far. Its first clocked
+  cycles awake after a wake stopped every transient ('timestep too small' on CLK, RST_N or
+  SEL) at tt and ff_hot: with the supply ramped or at full supply, with the analog settled
+  for 12 us first, with 3 ns clock edges, two or one amplifier, reltol 1e-3, 1 to 100 GOhm
+  shunts. The controller's own deck (eight copies, no analog) runs clocked at ff_hot. Only
+  a wake with CLK stopped, and CLK started after EN falls, ran at both corners. So the
+  sleep bench takes the 200 Ohm setting awake with CLK stopped, enters sleep, then runs
+  CLK at 50 MHz; the 50 Ohm setting, which needs clocked cycles awake, is not run (listed).
+  The shunt that the operating point needs draws from VDD, so the sleep current is read
+  through the ground source. Open: the cause in the gate-level netlist with the analog.
