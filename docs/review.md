@@ -1,9 +1,11 @@
 # Design review
 
-The plan was reviewed twice by reading, before and after the first circuits. Each finding below
-is a case that breaks the plan, what was done about it, and the run that shows it handled.
-Figures are on the schematics (no layout exists yet), from CI's `signoff run` on the commit
-"Wake drift figures are in mV"; "open" means not yet shown.
+The plan was reviewed three times: by reading before the first circuits and after them, and
+by reading the landed netlists and rerunning CI's own decks. Each finding below is a case that
+breaks the plan, what was done about it, and the run that shows it handled. The first two
+tables give their figures on the schematics, from CI's `signoff run` on the commit "Wake drift
+figures are in mV"; the third, and R5, on the extracted core, from CI's `signoff run` on the
+commit "Sleep bench: awake with CLK stopped". "open" means not yet shown.
 
 ## First review (R1 to R8)
 
@@ -13,7 +15,7 @@ Figures are on the schematics (no layout exists yet), from CI's `signoff run` on
 | R2 | VREF on the OTA's non-inverting input makes the replica loop positive | high | VMR on the non-inverting input (le_analog) | stab, headroom | pm_loop_deg 86.6 at tt with negative-feedback phase; g_200_v 0.35 V, ratio 8.00 | met at every corner |
 | R3 | ss_cold, 50 Ohm: header and stage run out of headroom | high | moderate inversion, long L (lower Vt), header may enter triode | headroom at ss_cold | VDDS 0.90 V, G 0.29 V, ratio 8.00, sat_margin 200 mV | met |
 | R4 | NF from 200 Ohm 3.5 to 4.0 dB at ss_hot | high | exact noise budget; the devices' own ro sets RL' (no shunt); large gate area against 1/f noise (notes, stage flicker) | noise at every corner; noise budget test | nf_200 3.14 dB at ss_hot, nf_50 4.27 dB | met; the 3 dB stretch is missed at ss_hot |
-| R5 | flatness over 1 dB at ss_hot after extraction | medium | C_out budget, RL' lowered by ro | ac | flat_200 0.54 dB at ss_cold (schematic) | open until the stage is drawn |
+| R5 | flatness over 1 dB at ss_hot after extraction | medium | C_out budget, RL' lowered by ro | ac on the extracted stage and bank | flat_200 0.50 dB at ss_hot, 0.59 dB at ss_cold (extracted) | met |
 | R6 | feedback switches far above 5% of RF at ss_cold | high | switches sized at ss_cold with body effect, on the IN side | headroom | ron_200 1.6%, ron_50 2.3% at ss_cold | met |
 | R7 | controller draws 4 to 6 uA in sleep at ff_hot; EN needs the clock | high | EN acts on the power path without the clock; clock gated in sleep | sleep at ff_hot; wake with CLK held low | sleep_ua 2.45 uA for the whole IP; wake_noclk 0.20 us at every corner | met; the controller alone draws 2.23 uA against its 0.5 uA budget (notes, controller) |
 | R8 | G droops 8 to 25 mV over 50 us at ff_hot; T_TRACK is a cycle count | high | S1 with small devices and 5 pF C_H; S1 recloses on the timer or on BIAS_OK, whichever comes first | wake at every corner | g_droop 1.1 to 8.0 mV (200 Ohm), 12 to 17 mV (50 Ohm); wake 0.20 us at every corner | met; the G figure is a coupling step, not a droop (below) |
@@ -35,3 +37,22 @@ by 1.8 mV (200 Ohm) and 17 mV (50 Ohm, with MHW) at tt; the step reverses at the
 the gain is within 0.5 dB 0.2 us after the edge in both settings at every corner. IN moves by
 8 to 44 mV at sleep entry from the gate charge of MSP and MFN; the feedback restores it within
 the same 0.2 us.
+
+## Third review
+
+| case | failing case | fix | run | figure | status |
+|---|---|---|---|---|---|
+| 1 | The wake, power and sleep benches started in reset with the 100 nF coupling capacitor and the load's 10 uF return far from Vq: at tt the pin sat at 218 mV and OUT at 306 mV against 249 mV, and the gain before sleep was 18.9 dB against 20.6 dB, so the wake rows compared a mis-biased stage with itself | the load returns to a DC source, and the far ends of the source and the VDDS bypass sit on DC sources that the transient steps, at stops after each wake, so that the capacitors rest at the quiescent level; static copies of le_analog in the wake deck give the levels and the small-signal gain; the sleep bench enters its sleep from the awake state | wake (own rows quiescent_200/50, gain_state_200/50), power, sleep | offset before sleep 0.44 mV at worst; gain before sleep within 0.014 dB of the copy's; power 1.87 mW with the pin 0.001 mV from OUT; sleep 1.46 uA at ff_hot | fixed; the sleep bench runs the 200 Ohm setting only (listed) |
+| 2 | every wake figure was 0.200 us, one period of the 5 MHz tone, the lock-in window's own floor | meas.wake holds each tone at its phase before the sleep and fits level and gain on 5 ns knots; tests with a 30 ns recovery and a 60 ns step | wake; the wake measurement's tests | 0.010 to 0.018 us, and 1.40 us for the 50 Ohm setting at ss_hot, where S1's reconnect moves the gain | fixed |
+| 3 | with the OTA powered down, OTA_OUT fell to 10 to 47 mV and S1's lv NMOS leaked: G drifted about 12 mV over 50 us at ff_hot; the hold deck ran at tt with OTA_OUT parked where S1 does not leak | in sleep the OTA's output is parked at 0.56 to 0.76 V by an hv switch and diode, where both of S1's devices are off; the hold deck runs the real OTA beside le_hold, at every corner | le_hold_drift deck; wake (own row g_hold, 1 mV) | 0.46 mV at worst (ff_hot), from 1 us after the entry step | fixed |
+| 4 | at ff_hot VMR = VREF = 0.185 V put the OTA's lv PMOS pair in triode: replica loop DC gain 9.5 dB | hv PMOS input pair (80 x 10/1 um, weak inversion), whose larger Vgs keeps pair and output side in saturation from ss_cold to ff_hot | stab (own row loop_gain, 30 dB) | 35.1 dB at worst (ss_hot, 200 Ohm); margins 79 to 84 deg | fixed at the corners; 11 dB at ss, 1.14 V, 85 C with bcs passives (crossings, listed) |
+| 5 | the stab bench started at 360 degrees, so a loop with no 0 dB crossing passed | no crossing, positive feedback, or gain under the floor (30 dB replica loop at 10 Hz; the stage loop at 5 MHz, where Zin would reach the S11 limit) prints -180 | stab; planted fault ota_tail_off | the fault is caught (faults 2 of 2) | fixed |
+| 6 | `make tt` stopped at the sleep bench ('timestep too small' at 0.30 us at tt) | the sleep bench wakes with CLK stopped and shunts each node with 10 GOhm, reading the current at the ground return; `make tt` runs the benches in one `signoff sim` and prints the table | make tt on a clean clone | every bench ran to its end | fixed |
+| 7 | MSP 6.9 Ohm at ss_cold against its comment's 3.5 Ohm; le_bias 14.1 uA at ff_hot against 12 uA; the controller 2.23 uA in sleep against 0.5 uA; Vq 0.185 V at ff_hot | MSP's comment gives the measured 6.7 / 4.0 Ohm (3% and 6% of MP's 1/gm), the headroom bench prints it; le_bias left open in its notes; the controller's clock gate is one AND2 on CLK in sleep, no runt pulse with EN falling at 2.5 ns steps across the period in its deck, nor, in scratch runs, at 20 ps steps near the CLK edges | headroom; le_ctrl_sleep deck | controller 0.71 uA at ff_hot (was 2.25 uA; flip-flop leakage, listed); saturation margin printed at every corner (40 mV at ff_hot) | partly fixed |
+
+The drawn core's own checks: `signoff/le_stage.toml` and `signoff/le_fbbank.toml` end SIGNOFF
+PASS (DRC, LVS, extraction, and the main-to-replica current ratio and the switch's share of RF).
+The layout fault bank_unit_bypassed (one rppd unit of the 200 Ohm branch strapped) is caught by
+LVS. Magic extracts one device a finger; the benches simulate that netlist with parallel fingers
+merged into multiplied instances, which give the raw extraction's figures to the last digit and
+run 15 times faster (notes, extraction).
