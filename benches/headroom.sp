@@ -3,8 +3,9 @@ LucidEcho headroom: saturation margins, switch resistance and the bias point
 * is read from a sense finger (one 10 um finger of MN or MP) held by copies of the stage's
 * own terminal voltages: same bias, same vdsat. The main/replica current ratio is 8 V(NS)/
 * V(NSR), the footers being one finger size in deep triode; the stage current is 48 times
-* the sense finger's, and MSP's resistance is its drop over that current. Switch resistance is the ratio of the 1 MHz signal across the selected
-* switch to that across its RF, in normal operation.
+* the sense finger's, and MSP's resistance is its drop over that current. Switch resistance
+* is the ratio of the 1 MHz signal across the selected switch to that across its RF, in
+* normal operation.
 .include ../design/spice/le_analog.sp
 .include fixture.sp
 .include static_controls.sp

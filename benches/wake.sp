@@ -19,9 +19,8 @@ LucidEcho wake: enable edge to gain within 0.5 dB of the gain before sleep, 50 u
 * Figures: the wake times (meas.wake); before each sleep, the gain from the tone against the
 * copy's over the same 5 periods (gain_gap, dB; 1 mV at the pin is small-signal) and the
 * quiescent offsets |pin - out| and |out - return| (q, mV); over each sleep, from 1 us after
-* its entry to its end, the
-* drift of G, VDDS and IN (mV), with G's entry step apart; VDDS's change over the 5 us
-* before each sleep.
+* its entry to its end, the drift of G, VDDS and IN (mV), with G's entry step apart; VDDS's
+* change over the 5 us before each sleep.
 .include ../design/spice/le_analog.sp
 .include ../design/spice/lucidecho.sp
 .include ../design/spice/le_ctrl_cosim.sp
@@ -84,7 +83,8 @@ let stops[3] = 200u
 let shift_bypass = 0
 let returns = vector(4)
 let k = 0
-stop when time > 10u
+let next = stops[0]
+stop when time > $&next
 tran 2n 290u 0 10n
 while k < 4
   let last = length(time) - 1

@@ -29,7 +29,6 @@ def value(text):
 
 def merge(lines):
     groups = {}
-    order = []
     rest = []
     for line in lines:
         match = DEVICE.match(line)
@@ -47,7 +46,6 @@ def merge(lines):
                                model=model, fingers=0, ad=0.0, as_=0.0, pd=0.0, ps=0.0,
                                extra={k: v for k, v in parameters.items()
                                       if k not in ("w", "l", "ad", "as", "pd", "ps", "ng", "m")})
-            order.append(key)
         group = groups[key]
         swapped = drain != group["drain"]
         group["fingers"] += 1
@@ -57,8 +55,7 @@ def merge(lines):
         group["ps"] += value(parameters["pd" if swapped else "ps"])
 
     devices = []
-    for key in order:
-        group = groups[key]
+    for key, group in groups.items():
         count = group["fingers"]
         extra = "".join(f" {k}={v}" for k, v in group["extra"].items())
         devices.append(
