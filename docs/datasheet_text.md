@@ -48,12 +48,12 @@ wake needs no new settling of the bias.
 
 The element is connected to IN through a 100 nF capacitor, which sets the low corner of the
 band well below 1 MHz. VDDS is bypassed with 100 nF to VSS, placed close to the pin: the
-inverter's PMOS has its source there, so the bypass must be a short circuit from 1 MHz up
-(every bench models it with 20 mOhm and 1 nH in series). The next stage presents 2 pF in
-parallel with 5 kOhm, and the 5 kOhm must be returned to the quiescent level Vq, for example
-through a capacitor or to a node held at Vq, so that no DC current is drawn from OUT. Every
-bench puts the kit's 2 kV ESD diode pair on IN, as the pad will, so its capacitance is in the
-figures.
+inverter's PMOS draws its current from there through a series switch, so the bypass must be a
+short circuit from 1 MHz up (every bench models it with 20 mOhm and 1 nH in series). The next
+stage presents 2 pF in parallel with 5 kOhm, and the 5 kOhm must be returned to the quiescent
+level Vq, for example through a capacitor or to a node held at Vq, so that no DC current is
+drawn from OUT. Every bench puts the kit's 2 kV ESD diode pair on IN, as the pad will, so its
+capacitance is in the figures.
 
 {{ground_return}}
 
