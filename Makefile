@@ -12,7 +12,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all deps netlists layout extracted layout-png rtl logic tt model flow flow-png test signoff crossings datasheet schematics clean
 
-BENCHES := ac noise headroom stab start power wake sleep logic
+BENCHES := ac noise headroom stab start power wake sleep logic model flow
 
 all: deps netlists layout extracted rtl
 
