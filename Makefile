@@ -10,11 +10,11 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 DRAWN := le_stage le_fbbank
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlists layout extracted layout-png rtl logic tt model flow flow-png test signoff crossings datasheet schematics clean
+.PHONY: all deps netlists layout extracted layout-png rtl bench-rtl logic tt model flow flow-png test signoff crossings datasheet schematics clean
 
 BENCHES := ac noise headroom stab start power wake sleep logic model flow
 
-all: deps netlists layout extracted rtl
+all: deps netlists layout extracted rtl bench-rtl
 
 deps: $(BUILD)/deps.stamp
 
@@ -84,6 +84,13 @@ $(BUILD)/rtl/le_ctrl_gates.spice: rtl/le_ctrl.sv rtl/synth.tcl rtl/gates_to_spic
 	@mkdir -p $(BUILD)/rtl
 	TMPDIR=/tmp yosys -q -c rtl/synth.tcl > $(BUILD)/rtl/synth.log
 	$(PYTHON) rtl/gates_to_spice.py $(BUILD)/rtl/le_ctrl_gates.json $@
+
+# four controllers in one image for the wake benches (d_cosim runs one image a run)
+bench-rtl: $(BUILD)/rtl/le_ctrl_units.vvp
+
+$(BUILD)/rtl/le_ctrl_units.vvp: benches/wake/le_ctrl_units.sv rtl/le_ctrl.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -s le_ctrl_units -o $@ $^
 
 # the controller's self-checking bench and its reset test, in Icarus
 logic: $(BUILD)/rtl/le_ctrl_tb.vvp $(BUILD)/rtl/le_ctrl_reset_tb.vvp

@@ -27,9 +27,9 @@ vselect sel_src 0 0
 rselect sel_src sel 50
 
 .control
-save v(xdut.xanalog.xstage.nsref)
+save v(xdut.xcore.xanalog.xstage.nsref)
 tran 2n 50u 0 20n
-let iref = v(xdut.xanalog.xstage.nsref)
+let iref = v(xdut.xcore.xanalog.xstage.nsref)
 meas tran iref_ramp avg iref from=28u to=30u
 meas tran iref_edge avg iref from=48u to=50u
 let ramp_last = 10u

@@ -19,6 +19,7 @@ KNOT = 5                 # samples between the gain's knots: 5 ns at 5 MHz
 # The long fit holds a curved level; the short one reads up to an event nearer the edge.
 FITS = ((2, 3), (1, 2))
 MISFIT = 0.02            # largest misfit of a fit that is read, of the tone before the sleep
+STEP_SETTLING = (3e-9, 10e-9, 30e-9, 100e-9, 300e-9)   # s, of the level steps that a fit may hold
 BRIDGE = 0.1             # of a tone period: unread knots amid knots in the band (a level step)
 
 
@@ -73,11 +74,23 @@ def tone_fit(time, signal, tone, start, stop):
     return math.hypot(c[3], c[4]), math.atan2(-c[4], c[3])
 
 
+def level_steps(span, tone):
+    """Columns of level steps for a fit window of span samples: sharp at every sample, and
+    settling exponentially (STEP_SETTLING) from every knot."""
+    step = 1 / tone / SAMPLES_PER_PERIOD
+    sharp = (span[:, None] >= span[None, 1:-1]).astype(float)
+    starts = span[KNOT:-KNOT:KNOT]
+    late = np.clip(span[:, None] - starts[None, :], 0, None) * step
+    smooth = [1 - np.exp(-late / tau) for tau in STEP_SETTLING]
+    return np.column_stack([sharp] + smooth)
+
+
 def envelope(grid, samples, knots, tone, phase, misfit, periods, terms):
     """At each knot, the tone's amplitude in the given phase, from fits over 'periods' tone
-    periods of a level of 'terms' polynomial terms plus the tone times an amplitude piecewise
-    linear on the knots; NaN where no fit holding the knot fits within misfit (V). A knot takes
-    its value from the fit that fits and centres it best."""
+    periods of a level (a polynomial of 'terms' terms plus one step at any knot of the window)
+    plus the tone times an amplitude piecewise linear on the knots; NaN where no fit holding
+    the knot fits within misfit (V). A knot takes its value from the fit that fits and
+    centres it best."""
     n = periods * SAMPLES_PER_PERIOD + 1
     span = np.arange(n)
     count = (n - 1) // KNOT + 1
@@ -88,6 +101,8 @@ def envelope(grid, samples, knots, tone, phase, misfit, periods, terms):
     u = (span - (n - 1) / 2) / (n - 1)
     level = np.column_stack([u**j for j in range(terms)])
     hats = np.clip(1 - np.abs(span[:, None] - KNOT * np.arange(count)[None, :]) / KNOT, 0, None)
+    # The step is one level term more, so it needs a zero crossing of the tone of its own.
+    steps = level_steps(span, tone) if terms < 2 * periods else np.empty((n, 0))
     fits = np.empty((firsts.size, count))
     worst = np.empty(firsts.size)
     # Fits that start at the same phase of the tone share a basis.
@@ -101,7 +116,24 @@ def envelope(grid, samples, knots, tone, phase, misfit, periods, terms):
         # einsum, not BLAS: threaded BLAS stalls on these small products on a busy host.
         solver = np.linalg.solve(np.einsum("ji,jk->ik", basis, basis), basis.T)
         coefficients = np.einsum("wj,ij->wi", windows, solver)
-        worst[which] = np.max(np.abs(windows - np.einsum("wi,ji->wj", coefficients, basis)), axis=1)
+        residual = windows - np.einsum("wi,ji->wj", coefficients, basis)
+        # The level step, one column more: what the fit above leaves of each step, and the
+        # step's height that takes the most of each window's residual with it.
+        step_fit = np.einsum("ij,jp->ip", solver, steps)
+        step_left = steps - np.einsum("ji,ip->jp", basis, step_fit)
+        norm = np.einsum("jp,jp->p", step_left, step_left)
+        usable = norm > 1e-9 * n
+        step_fit, step_left, norm = step_fit[:, usable], step_left[:, usable], norm[usable]
+        if norm.size == 0:
+            worst[which] = np.max(np.abs(residual), axis=1)
+            fits[which] = coefficients[:, terms:]
+            continue
+        along = np.einsum("wj,jp->wp", residual, step_left)
+        best = np.argmax(along**2 / norm, axis=1)
+        height = along[np.arange(which.size), best] / norm[best]
+        residual = residual - height[:, None] * step_left[:, best].T
+        worst[which] = np.max(np.abs(residual), axis=1)
+        coefficients = coefficients - height[:, None] * step_fit[:, best].T
         fits[which] = coefficients[:, terms:]
     good = np.nonzero(worst <= misfit)[0]
     for place in sorted(range(count), key=lambda k: -abs(k - (count - 1) / 2)):
@@ -128,13 +160,17 @@ def check_step(time, start, stop, period, path):
             f"(at most {COARSEST_STEP * period * 1e9:.3g} ns)")
 
 
-def wake_time(path, tone, vdd, tolerance_db=0.5, pin_name="v(pin)", out_name="v(out)", window=None):
+def wake_time(path, tone, vdd, tolerance_db=0.5, pin_name="v(pin)", out_name="v(out)", window=None,
+              reference=None):
     """Wake time in seconds, and whether it is only a lower bound. window (start, stop) in
-    seconds takes one sleep out of a record that holds several. The gain after the edge is
+    seconds takes one sleep out of a record that holds several. reference (pin and output
+    vector names) takes the final gain from another amplifier over the same time before the
+    sleep, for a wake into another setting. The gain after the edge is
     read on knots 5 ns apart (at 5 MHz), each tone held in the phase it had before the sleep:
     with the phase known, a slow level and a fast gain part within a period. The figure is
     the first knot read in the band for good; a knot where no fit fits counts as outside."""
-    vectors = read(path, ["time", "v(en)", pin_name, out_name])
+    names = ["time", "v(en)", pin_name, out_name] + list(reference or [])
+    vectors = read(path, list(dict.fromkeys(names)))
     vectors["v(pin)"], vectors["v(out)"] = vectors[pin_name], vectors[out_name]
     if window is not None:
         inside = (vectors["time"] >= window[0]) & (vectors["time"] <= window[1])
@@ -205,6 +241,15 @@ def wake_time(path, tone, vdd, tolerance_db=0.5, pin_name="v(pin)", out_name="v(
         knots, after_knots = amplitude_at_knots(time, vectors[name], tone, phase, rise, time[-1], MISFIT * size)
         amplitudes[name] = before_knots, after_knots
     settled_db = 20 * math.log10(np.mean(amplitudes["v(out)"][0] / amplitudes["v(pin)"][0]))
+    if reference is not None:
+        copies = []
+        for name in reference:
+            size, phase = tone_fit(time, vectors[name], tone, start, stop)
+            knots_before = amplitude_at_knots(time, vectors[name], tone, phase, start, stop, MISFIT * size)[1]
+            if np.any(np.isnan(knots_before)):
+                raise MeasError(f"{path}: the reference {name} is not a steady tone over a slow level")
+            copies.append(knots_before)
+        settled_db = 20 * math.log10(np.mean(copies[1] / copies[0]))
     ratio = amplitudes["v(out)"][1] / amplitudes["v(pin)"][1]
     with np.errstate(divide="ignore", invalid="ignore"):
         error = np.where(ratio > 0, np.abs(20 * np.log10(ratio) - settled_db), np.inf)
@@ -238,6 +283,10 @@ def measure(argv=None):
     arguments.add_argument("--tone", required=True, help="tone frequency in Hz")
     arguments.add_argument("--vdd", help="supply of v(en) in V (default $SIGNOFF_VDD)")
     arguments.add_argument("--tolerance", default="0.5", help="settling band in dB (default 0.5)")
+    arguments.add_argument("--reference", action="append", default=[],
+                           help="name=pin_vector:out_vector: figure name's final gain is that amplifier's")
+    arguments.add_argument("--worst", action="append", default=[],
+                           help="name=first,second,...: also print name as the largest of those figures")
     arguments.add_argument("figures", nargs="+",
                            help="name:file, name:file:pin_vector:out_vector, or that and :start:stop in s")
     options = arguments.parse_args(argv)
@@ -246,6 +295,13 @@ def measure(argv=None):
     tolerance = number(options.tolerance, "--tolerance")
     if tone <= 0 or vdd <= 0 or tolerance <= 0:
         raise MeasError("--tone, --vdd and --tolerance must be positive")
+    references = {}
+    for spec in options.reference:
+        name, _, pair = spec.partition("=")
+        parts = pair.split(":")
+        if not name or len(parts) != 2 or not all(parts):
+            raise MeasError(f"--reference '{spec}' is not of the form name=pin_vector:out_vector")
+        references[name] = parts
     figures = []
     for spec in options.figures:
         parts = spec.split(":")
@@ -257,14 +313,36 @@ def measure(argv=None):
             window = (number(parts[4], f"start of '{name}'"), number(parts[5], f"stop of '{name}'"))
             if not window[0] < window[1]:
                 raise MeasError(f"the window of '{name}' is empty")
-        seconds, bound = wake_time(folder(options.dir) / file, tone, vdd, tolerance, *names[:2], window=window)
+        seconds, bound = wake_time(folder(options.dir) / file, tone, vdd, tolerance, *names[:2], window=window,
+                                   reference=references.pop(name, None))
         if bound:
             figures.append((name, seconds * 1e6,
                             f"gain still outside {tolerance:g} dB at the end of the record: "
                             "the figure is a lower bound"))
         else:
             figures.append((name, seconds * 1e6))
+    if references:
+        raise MeasError(f"--reference names no figure: {', '.join(references)}")
+    for spec in options.worst:
+        figures.append(worst_of(spec, figures))
     return figures
+
+
+def worst_of(spec, figures):
+    """name=first,second,...: the largest of those figures, a lower bound if any of them is."""
+    name, _, parts = spec.partition("=")
+    wanted = [part for part in parts.split(",") if part]
+    if not name or len(wanted) < 2:
+        raise MeasError(f"--worst '{spec}' is not of the form name=first,second[,...]")
+    found = {figure[0]: figure for figure in figures}
+    missing = [part for part in wanted if part not in found]
+    if missing:
+        raise MeasError(f"--worst '{spec}': no figure named {', '.join(missing)}")
+    value = max(found[part][1] for part in wanted)
+    bounds = [part for part in wanted if len(found[part]) > 2]
+    if bounds:
+        return (name, value, f"{', '.join(bounds)} only a lower bound: so is the worst")
+    return (name, value)
 
 
 if __name__ == "__main__":

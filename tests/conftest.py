@@ -66,13 +66,14 @@ def failed(result):
 
 def write_wake(path, tau, depth, level=1.0, tone=5e6, fall=2e-6, rise=6e-6, end=11e-6,
                enable=(1, 0, 1), drift=0.0, sleep_gain=0.05, suffix="", gain=None, shift=None,
-               steps=(0.5e-9, 1.5e-9)):
+               steps=(0.5e-9, 1.5e-9), reference_gain=None):
     """A transient raw file, as spicelib writes it: a tone at the pin, and at the output a
     gain of 10 that sleeps between the enable's edges and recovers after the rising one as
     level * (1 - depth * exp(-t / tau)), or as 10 * gain(t) if gain is given; the output's
     level sits 'drift' off in sleep and returns with the same time constant, and moves by
-    shift(t) after the rising edge if shift is given. Time steps are uneven, as a simulator's
-    are, drawn between the two of 'steps'."""
+    shift(t) after the rising edge if shift is given. With reference_gain, v(pin_ref) and
+    v(out_ref) carry the tone through a steady gain of 10 * reference_gain. Time steps are
+    uneven, as a simulator's are, drawn between the two of 'steps'."""
     steps = np.random.default_rng(7).uniform(*steps, int(end / steps[0] * 1.2))
     time = np.concatenate([[0.0], np.cumsum(steps)])
     ramp = 1e-9
@@ -92,6 +93,9 @@ def write_wake(path, tau, depth, level=1.0, tone=5e6, fall=2e-6, rise=6e-6, end=
     phase = 2 * np.pi * tone * time
     traces = {"time": time, "v(en)": en, f"v(pin{suffix})": 0.40 + 0.01 * np.sin(phase),
               f"v(out{suffix})": 0.45 + offset + output_gain * 0.01 * np.sin(phase + np.pi + 0.3)}
+    if reference_gain is not None:
+        traces["v(pin_ref)"] = 0.40 + 0.01 * np.sin(phase)
+        traces["v(out_ref)"] = 0.45 + 10.0 * reference_gain * 0.01 * np.sin(phase + np.pi + 0.3)
     raw = RawWrite()
     for name, values in traces.items():
         raw.add_trace(Trace(name, values, numerical_type="double" if name == "time" else "real"))

@@ -168,3 +168,78 @@ def test_level_that_never_settles_fails(tmp_path, measure):
     write_wake(tmp_path / "ring.raw", 0.5e-6, 0.8, shift=lambda t: 0.3 * np.sin(2 * np.pi * 13e6 * t))
     line = failed(measure("wake", "--dir", tmp_path, "--tone", 5e6, "--vdd", 1.2, "wake_us:ring.raw"))
     assert "cannot be read" in line
+
+
+@pytest.mark.parametrize("settling", [0.0, 30e-9, 300e-9])
+@pytest.mark.parametrize("height", [0.005, -0.03])
+def test_late_level_step_at_constant_gain(tmp_path, measure, settling, height):
+    # The gain is back at the edge; 1.0025 us later, off the 5 ns knots, the output's level
+    # steps by 5% or 30% of the tone, sharp or settling. Read as gain, it would give 1 us.
+    start = 1.0025e-6
+
+    def shift(t):
+        late = np.clip(t - start, 0, None)
+        rise = np.ones_like(late) if settling == 0 else 1 - np.exp(-late / settling)
+        return np.where(t < start, 0.0, height * rise)
+
+    assert wake_us(tmp_path, measure, "late", gain=np.ones_like, shift=shift) <= 0.0055
+
+
+@pytest.mark.parametrize("drop_db, expected", [(1.0, 1.0025), (-1.0, 1.0025), (0.3, 0.0)])
+def test_late_gain_step_gives_its_time(tmp_path, measure, drop_db, expected):
+    # The gain sits 1 dB off (either way) until 1.0025 us, then steps to its value before
+    # sleep; a 0.3 dB offset stays inside the band and gives no delay.
+    value = wake_us(tmp_path, measure, "gainstep",
+                    gain=lambda t: np.where(t < 1.0025e-6, 10 ** (-drop_db / 20), 1.0))
+    assert value == pytest.approx(expected, abs=0.0055)
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_worst_of_two_clock_cases(tmp_path, measure, order):
+    # The slower wake is the worst in either order; a mistaken min would give the fast one.
+    write_wake(tmp_path / "slow.raw", 0.5e-6, 0.8)
+    write_wake(tmp_path / "fast.raw", 0.25e-6, 0.5)
+    first, second = order
+    values = figures(measure("wake", "--dir", tmp_path, "--tone", 5e6, "--vdd", 1.2,
+                             "--worst", f"wake_us={first}_us,{second}_us",
+                             f"{first}_us:{first}.raw", f"{second}_us:{second}.raw"))
+    assert values["wake_us"] == pytest.approx(expected_us(0.5e-6, 0.8), abs=0.03)
+    assert values["wake_us"] == values["slow_us"]
+
+
+def test_worst_is_a_bound_if_either_is(tmp_path, measure):
+    write_wake(tmp_path / "never.raw", 0.5e-6, 0.8, level=10 ** (-1 / 20))
+    write_wake(tmp_path / "slow.raw", 0.5e-6, 0.8)
+    result = measure("wake", "--dir", tmp_path, "--tone", 5e6, "--vdd", 1.2,
+                     "--worst", "wake_us=slow_us,never_us", "slow_us:slow.raw", "never_us:never.raw")
+    assert figures(result)["wake_us"] == pytest.approx(5.0, abs=0.01)
+    assert "never_us only a lower bound" in result.stderr
+
+
+@pytest.mark.parametrize("spec, reason", [("wake_us=slow_us,other_us", "no figure named other_us"),
+                                          ("wake_us=slow_us", "not of the form")])
+def test_worst_of_missing_figure_fails(tmp_path, measure, spec, reason):
+    write_wake(tmp_path / "slow.raw", 0.5e-6, 0.8)
+    line = failed(measure("wake", "--dir", tmp_path, "--tone", 5e6, "--vdd", 1.2,
+                          "--worst", spec, "slow_us:slow.raw"))
+    assert reason in line
+
+
+def test_reference_gain_of_another_setting(tmp_path, measure):
+    # A wake into a setting 1 dB higher: the gain settles 1 dB above its value before sleep.
+    # Against the reference copy's gain it reads the recovery's own time; against the gain
+    # before sleep it would never be within 0.5 dB (a lower bound of 5 us).
+    higher = 10 ** (1 / 20)
+    write_wake(tmp_path / "new.raw", 0.5e-6, 0.8, level=higher, reference_gain=higher)
+    values = figures(measure("wake", "--dir", tmp_path, "--tone", 5e6, "--vdd", 1.2,
+                             "--reference", "wake_us=v(pin_ref):v(out_ref)", "wake_us:new.raw",
+                             "plain_us:new.raw"))
+    assert values["wake_us"] == pytest.approx(expected_us(0.5e-6, 0.8), abs=0.03)
+    assert values["plain_us"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_reference_for_no_figure_fails(tmp_path, measure):
+    write_wake(tmp_path / "new.raw", 0.5e-6, 0.8, reference_gain=1.0)
+    line = failed(measure("wake", "--dir", tmp_path, "--tone", 5e6, "--vdd", 1.2,
+                          "--reference", "other_us=v(pin_ref):v(out_ref)", "wake_us:new.raw"))
+    assert "names no figure" in line

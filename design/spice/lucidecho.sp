@@ -3,6 +3,11 @@
 
 .subckt lucidecho IN OUT VDD VSS VDDS EN SEL CLK RST_N READY
 xctrl CLK RST_N EN SEL BIAS_OK RUN_L TRACK_L S200 S50 MSEL READY VDD VSS le_ctrl
+xcore IN OUT VDD VSS VDDS RUN_L TRACK_L S200 S50 MSEL BIAS_OK lucidecho_core
+.ends lucidecho
+
+* le_analog with the drivers of its control bits
+.subckt lucidecho_core IN OUT VDD VSS VDDS RUN_L TRACK_L S200 S50 MSEL BIAS_OK
 xanalog IN OUT VDD VSS VDDS RUN RUN_B WIDE_B TRACK TRACK_B S200 S50 MSEL BIAS_OK le_analog
 
 * hold switch drive, short path
@@ -16,4 +21,4 @@ xrun RUN RUN_B VDD VSS sg13g2_inv_4
 
 * wide header section: awake in the 50 Ohm setting
 xwide_b WIDE_B RUN_D MSEL VDD VSS sg13g2_nand2_2
-.ends lucidecho
+.ends lucidecho_core

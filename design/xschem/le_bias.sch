@@ -199,19 +199,19 @@ T {BIAS_OK: 0.31 uA charges CT; MI1P wide and MI1N weak put the trip near VDD - 
 T {which rises where the current rises and keeps the delay within 1.5 to 2.5 us} 40 1330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1450 0 0 {name=MT1 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 1480 0 1 {name=l123 lab=T1}
-C {devices/lab_pin.sym} 180 1450 0 0 {name=l124 lab=VP}
+C {devices/lab_pin.sym} 180 1450 0 0 {name=l124 lab=VPT}
 C {devices/lab_pin.sym} 220 1420 0 1 {name=l125 lab=VDD}
 C {devices/lab_pin.sym} 220 1450 0 1 {name=l126 lab=VDD}
-T {MT1: one finger; three in series: 0.31 uA} 250 1390 0 0 0.2 0.2 {}
+T {MT1: one finger; three in series: 0.31 uA, gate on its own leg VPT} 250 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1450 0 0 {name=MT2 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 1480 0 1 {name=l127 lab=T2}
-C {devices/lab_pin.sym} 680 1450 0 0 {name=l128 lab=VP}
+C {devices/lab_pin.sym} 680 1450 0 0 {name=l128 lab=VPT}
 C {devices/lab_pin.sym} 720 1420 0 1 {name=l129 lab=T1}
 C {devices/lab_pin.sym} 720 1450 0 1 {name=l130 lab=VDD}
 T {MT2: one finger; three in series: 0.31 uA} 750 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1450 0 0 {name=MT3 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1480 0 1 {name=l131 lab=T}
-C {devices/lab_pin.sym} 1180 1450 0 0 {name=l132 lab=VP}
+C {devices/lab_pin.sym} 1180 1450 0 0 {name=l132 lab=VPT}
 C {devices/lab_pin.sym} 1220 1420 0 1 {name=l133 lab=T2}
 C {devices/lab_pin.sym} 1220 1450 0 1 {name=l134 lab=VDD}
 T {MT3: one finger; three in series: 0.31 uA} 1250 1390 0 0 0.2 0.2 {}
@@ -249,3 +249,28 @@ C {devices/lab_pin.sym} 1680 1700 0 0 {name=l154 lab=TB}
 C {devices/lab_pin.sym} 1720 1730 0 1 {name=l155 lab=VSS}
 C {devices/lab_pin.sym} 1720 1700 0 1 {name=l156 lab=VSS}
 T {MI2N: output inverter} 1750 1640 0 0 0.2 0.2 {}
+T {Timer leg: the stack's gate on a diode of its own, so that the stack leaving saturation as CT fills does not kick VP} 40 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1950 0 0 {name=MPT1 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 1980 0 1 {name=l201 lab=TP1}
+C {devices/lab_pin.sym} 180 1950 0 0 {name=l202 lab=VPT}
+C {devices/lab_pin.sym} 220 1920 0 1 {name=l203 lab=VDD}
+C {devices/lab_pin.sym} 220 1950 0 1 {name=l204 lab=VDD}
+T {MPT1: copy of MT1; three in series with gate to drain} 250 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1950 0 0 {name=MPT2 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 1980 0 1 {name=l205 lab=TP2}
+C {devices/lab_pin.sym} 680 1950 0 0 {name=l206 lab=VPT}
+C {devices/lab_pin.sym} 720 1920 0 1 {name=l207 lab=TP1}
+C {devices/lab_pin.sym} 720 1950 0 1 {name=l208 lab=VDD}
+T {MPT2: copy of MT2} 750 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1950 0 0 {name=MPT3 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1980 0 1 {name=l209 lab=VPT}
+C {devices/lab_pin.sym} 1180 1950 0 0 {name=l210 lab=VPT}
+C {devices/lab_pin.sym} 1220 1920 0 1 {name=l211 lab=TP2}
+C {devices/lab_pin.sym} 1220 1950 0 1 {name=l212 lab=VDD}
+T {MPT3: copy of MT3, its drain the leg's gate} 1250 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1950 0 0 {name=MNT l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1920 0 1 {name=l213 lab=VPT}
+C {devices/lab_pin.sym} 1680 1950 0 0 {name=l214 lab=VN}
+C {devices/lab_pin.sym} 1720 1980 0 1 {name=l215 lab=VSS}
+C {devices/lab_pin.sym} 1720 1950 0 1 {name=l216 lab=VSS}
+T {MNT: one MN1 finger, 0.31 uA; off in sleep with VN} 1750 1890 0 0 0.2 0.2 {}

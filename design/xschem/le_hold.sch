@@ -11,7 +11,7 @@ C {devices/iopin.sym} 40 -1280 0 0 {name=p4 lab=G}
 C {devices/ipin.sym} 40 -1240 0 0 {name=p5 lab=TRACK}
 C {devices/ipin.sym} 40 -1200 0 0 {name=p6 lab=TRACK_B}
 T {S1 is sg13_lv: with 1.2 V gates an sg13_hv pair leaves a gap mid-rail (MOhm at ss_cold).} 40 -1000 0 0 0.2 0.2 {}
-T {In sleep le_ota parks OTA_OUT at 0.56 to 0.76 V, where both devices are off: G moves under 0.1 mV in 50 us at ff_hot.} 40 -970 0 0 0.2 0.2 {}
+T {In sleep le_ota parks OTA_OUT at 0.56 to 0.76 V, where both devices are off: G moves under 0.1 mV in 50 us at ff_hot. Awake, the replica header hangs on OTA_OUT, so S1 closes onto the loop's own level.} 40 -970 0 0 0.2 0.2 {}
 T {At Vgs near 0 (OTA_OUT under 0.2 V or near VDD) the lv NMOS or PMOS leaks nA. No dummies: an inverted lv dummy leaks through its gate.} 40 -940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -800 0 0 {name=MSN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -830 0 1 {name=l1 lab=OTA_OUT}
@@ -45,3 +45,7 @@ C {sg13g2_pr/cap_cmim.sym} 1866 -450 0 0 {name=CH5 model=cap_cmim w=25.8e-6 l=25
 C {devices/lab_pin.sym} 1866 -480 0 1 {name=l17 lab=G}
 C {devices/lab_pin.sym} 1866 -420 0 1 {name=l18 lab=VDD}
 T {CH5: unit 1.0 pF} 1896 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 -150 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -180 0 1 {name=l19 lab=OTA_OUT}
+C {devices/lab_pin.sym} 200 -120 0 1 {name=l20 lab=VDD}
+T {CC: 20 x 20 um, 0.6 pF -- compensates the replica loop while S1 is open; more would step G at the reconnect} 230 -210 0 0 0.2 0.2 {}
