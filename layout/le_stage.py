@@ -1,11 +1,12 @@
 # le_stage: current-reuse stage, its 1/8 replica and the reference diode, on the kit's PCells
 # run: $PYTHON_EXE layout/le_stage.py build/gds/le_stage.gds
 #
-# One row a device pair, bottom to top: MFN (+MFREF), MN (+MREF), MP, MSP, MSHW x3, MHW x3,
-# MH | MSH. Each replica unit sits at its row's centre among eight main units of the same
-# finger, dummies at the row ends. Source and drain strips reach Metal2 bands over the Activ,
-# Metal3 straps join the rows; gates are joined by a poly bar, main gates above the row,
-# diode-connected replica gates below it.
+# One row a device pair, bottom to top: MFN (+MFREF), MN (+MREF), a p+ strip, MP, MSP, MSHW x3,
+# MHW x3, MH | MSH. Each replica unit sits at its row's centre among eight main units of the
+# same finger, dummies at the row ends; in the MP and MSP rows every unit has an n-well island
+# of its own, all alike. Source and drain strips reach Metal2 bands over the Activ, Metal3
+# straps join the rows; gates are joined by a poly bar, main gates above the row, diode and GR
+# gates below it.
 import os
 import sys
 
@@ -34,6 +35,7 @@ def cuts(layer, x1, y1, x2, y2, size=0.19, pitch=0.48):
     ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
     x0 = (x1 + x2 - (nx - 1) * pitch - size) / 2
     y0 = (y1 + y2 - (ny - 1) * pitch - size) / 2
+    x0, y0 = round(x0 / 0.005) * 0.005, round(y0 / 0.005) * 0.005     # on the 5 nm grid
     for i in range(nx):
         for j in range(ny):
             box(layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
@@ -52,24 +54,28 @@ U = "%gu"
 
 class Unit:
     # one PCell instance; strips alternate source/drain from the left
-    def __init__(self, pcell, w, l, ng, s, d, g, well=None, dummy=False, diode=False):
+    def __init__(self, pcell, w, l, ng, s, d, g, well=None, dummy=False, diode=False, low=False):
         self.pcell, self.w, self.l, self.ng = pcell, w, l, ng
         self.s, self.d, self.g, self.well = s, d, g, well
-        self.dummy, self.diode = dummy, diode
+        self.dummy, self.diode, self.low = dummy, diode, low
         self.pitch = l + 0.38                  # the PCell's finger pitch
         self.width = ng * self.pitch + 0.3     # Activ length
 
 
-def row(idx, y, units, bands, wide=False, taps="ptap1", hv=False, centred=None):
-    """Units left to right, the first `centred` of them centred on x = 0;
-    bands: [(net, y1, y2, grows)] over the Activ."""
-    gaps = [2.6 if (a.well != b.well) else 0.4 for a, b in zip(units, units[1:])]
+def row(idx, y, units, bands, wide=False, taps="ptap1", hv=False, centred=None, islands=False, split=None):
+    """Units left to right, the first `centred` of them centred on x = 0 (or the gap after the
+    first `split` of them on x = 0);
+    bands: [(net, y1, y2, grows)] over the Activ; islands: a well and tie for each unit."""
+    gaps = [2.6 if (a.well != b.well or islands) else 0.4 for a, b in zip(units, units[1:])]
     n = centred or len(units)
     x = -(sum(u.width for u in units[:n]) + sum(gaps[:n - 1])) / 2
+    if split:
+        x = -(sum(u.width for u in units[:split]) + sum(gaps[:split - 1]) + gaps[split - 1] / 2)
     x_first = x
     strips = []          # (x centre, net, y1, y2) of each source/drain strip
     gates = {}           # net -> gate bar Metal1 boxes above the row
-    sections = []        # (well net, x1, x2)
+    sections = []        # (well net, x1, x2): one tie rail each
+    wells = []           # (x1, x2) of each well island and tie
     h = max(u.w / u.ng for u in units)
     for k, u in enumerate(units):
         fw = u.w / u.ng
@@ -79,9 +85,13 @@ def row(idx, y, units, bands, wide=False, taps="ptap1", hv=False, centred=None):
             sections[-1][2] = x + u.width
         else:
             sections.append([u.well, x, x + u.width])
+        if islands or not wells or units[k - 1].well != u.well:
+            wells.append([x, x + u.width])
+        else:
+            wells[-1][1] = x + u.width
         xs = [x + 0.15 + i * u.pitch for i in range(u.ng + 1)]
         g0, g1 = x + 0.34, x + 0.34 + (u.ng - 1) * u.pitch + u.l
-        below = u.dummy or u.diode
+        below = u.dummy or u.diode or u.low
         # gate bar: poly, contacts on each finger, Metal1 over them
         py = (y0 - 0.48, y0 - 0.10) if below else (y + h + 0.10, y + h + 0.48)
         box(POLY, g0 - 0.1, py[0], g1 + 0.1, py[1])
@@ -108,6 +118,10 @@ def row(idx, y, units, bands, wide=False, taps="ptap1", hv=False, centred=None):
                     box(M1, sx - 0.08, my[0], sx + 0.08, y0)
             if not below:
                 gates.setdefault(u.g, []).append((g0 - 0.1, my[0], g1 + 0.1, my[1]))
+            elif u.low:
+                # a gate apart from the row's: its own Metal2 in the channel under the row
+                cuts(VIA1, xs[0] + 0.06, my[0] + 0.035, xs[-1] - 0.06, my[1] - 0.035, pitch=1.0)
+                m2.append((u.g, [xs[0] - 0.08, y0 - 0.7, xs[-1] + 0.08, y0 - 0.15], idx, True))
         x += u.width + (gaps[k] if k < len(gaps) else 0)
     # source/drain strips to their bands
     for net, b1, b2, grows in bands:
@@ -128,9 +142,10 @@ def row(idx, y, units, bands, wide=False, taps="ptap1", hv=False, centred=None):
     # ties under the row, one strip a well (or the whole row), with a Metal2 rail
     ty = y - 1.9
     for well, x1, x2 in sections:
+        m2.append((well, [x1 + 0.2, ty + 0.15, x2 - 0.2, ty + 0.85], idx, False))
+    for x1, x2 in wells:
         place(taps, {"w": U % round(x2 - x1, 3), "l": "1u"}, x1, ty)
         cuts(VIA1, x1 + 0.3, ty + 0.3, x2 - 0.3, ty + 0.7)
-        m2.append((well, [x1 + 0.2, ty + 0.15, x2 - 0.2, ty + 0.85], idx, False))
         if taps == "ntap1":
             # one pSD over the section's devices, so neighbours' implants merge
             box(PSD, x1 - 0.18, y - 0.4, x2 + 0.18, y + h + 0.4)
@@ -159,24 +174,26 @@ def line(main, rep, n=4, centre=None):
 
 ROWS = []
 y = 0.0
-# R0: MFN 8 x 3 x 10/0.13 with MFNR, MFREF 5/0.13 at the right end
+# R0: MFN 8 x 3 x 10/0.13 with MFNR, MFREF 3 x 5/0.13 at the right end
 mfn = [nm(20, 0.13, 2, "VSS", "VSS", "VSS", dummy=True)] + \
     [nm(30, 0.13, 3, "VSS", "NS", "RUN") for _ in range(4)] + [nm(30, 0.13, 3, "VSS", "NSR", "RUN")] + \
     [nm(30, 0.13, 3, "VSS", "NS", "RUN") for _ in range(4)] + \
-    [nm(20, 0.13, 2, "VSS", "VSS", "VSS", dummy=True), nm(5, 0.13, 1, "VSS", "NSREF", "RUN")]
+    [nm(20, 0.13, 2, "VSS", "VSS", "VSS", dummy=True), nm(15, 0.13, 3, "VSS", "NSREF", "RUN")]
 ROWS.append(row(0, y, mfn, [("NS", 0.3, 2.3, True), ("NSR", 2.7, 4.5, True),
                             ("VSS", 5.3, 7.4, True), ("NSREF", 7.8, 9.8, True)], centred=11))
 y += 13.4
-# R1: MN 16 x 3 x 10/0.5, MNR split about MREF 10/0.5
+# R1: MN 16 x 3 x 10/0.5, MNR split about MREF, a unit like theirs
 mn = [nm(20, 0.5, 2, "VSS", "VSS", "VSS", dummy=True)] + \
     [nm(30, 0.5, 3, "NS", "OUT", "IN") for _ in range(8)] + \
-    [nm(30, 0.5, 3, "NSR", "VMR", "VMR", diode=True), nm(10, 0.5, 1, "NSREF", "VREF", "VREF", diode=True),
+    [nm(30, 0.5, 3, "NSR", "VMR", "VMR", diode=True), nm(30, 0.5, 3, "NSREF", "VREF", "VREF", diode=True),
      nm(30, 0.5, 3, "VMR", "NSR", "VMR", diode=True)] + \
     [nm(30, 0.5, 3, "OUT", "NS", "IN") for _ in range(8)] + [nm(20, 0.5, 2, "VSS", "VSS", "VSS", dummy=True)]
 ROWS.append(row(1, y, mn, [("NS", 0.1, 1.4, True), ("OUT", 1.75, 3.05, True), ("NSR", 3.4, 4.7, True),
                            ("VMR", 5.05, 6.35, True), ("NSREF", 6.7, 8.0, True),
                            ("VREF", 8.35, 9.65, True)]))
-y += 13.4
+# a p+ strip between MN's top and the MP wells: it spans the ring, whose sides it meets
+PSTRIP = y + 11.3
+y += 15.4
 # R2: MP 8 x 9 x 10/0.35 on PS wells, MPR on its own PSR well
 mp = [pm(20, 0.35, 2, "PS", "PS", "PS", "PS", dummy=True)] + \
     [pm(90, 0.35, 9, "PS", "OUT", "IN", "PS") for _ in range(4)] + \
@@ -184,7 +201,7 @@ mp = [pm(20, 0.35, 2, "PS", "PS", "PS", "PS", dummy=True)] + \
     [pm(90, 0.35, 9, "PS", "OUT", "IN", "PS") for _ in range(4)] + \
     [pm(20, 0.35, 2, "PS", "PS", "PS", "PS", dummy=True)]
 ROWS.append(row(2, y, mp, [("PS", 0.3, 2.6, True), ("OUT", 3.0, 5.3, True), ("PSR", 5.7, 7.4, True),
-                           ("VMR", 7.8, 9.7, True)], taps="ntap1"))
+                           ("VMR", 7.8, 9.7, True)], taps="ntap1", islands=True))
 y += 14.6
 # R3: MSP 8 x 12 x 10/0.13 on VDDS wells, MSPR on the VDDR well
 msp = [pm(20, 0.13, 2, "VDDS", "VDDS", "VDDS", "VDDS", dummy=True)] + \
@@ -193,7 +210,7 @@ msp = [pm(20, 0.13, 2, "VDDS", "VDDS", "VDDS", "VDDS", dummy=True)] + \
     [pm(120, 0.13, 12, "VDDS", "PS", "RUN_B", "VDDS") for _ in range(4)] + \
     [pm(20, 0.13, 2, "VDDS", "VDDS", "VDDS", "VDDS", dummy=True)]
 ROWS.append(row(3, y, msp, [("VDDS", 0.3, 2.6, True), ("PS", 3.0, 5.3, True), ("VDDR", 5.7, 7.4, True),
-                            ("PSR", 7.8, 9.7, True)], taps="ntap1"))
+                            ("PSR", 7.8, 9.7, True)], taps="ntap1", islands=True))
 y += 15.0
 HV0 = y
 # R4..R6: MSHW 3 x 3 units of 21 x 5/0.45, MSRW in the middle
@@ -207,26 +224,27 @@ for k in range(3):
     ROWS.append(row(4 + k, y, units, bands,
                     taps="ntap1", hv=True))
     y += 8.4
-# R7..R9: MHW 3 x 3 units of 21 x 5/0.45, MHRW in the middle
+# R7..R9: MHW 3 x 3 units of 21 x 5/0.45, MHRW in the middle on GR
 for k in range(3):
     centre = k == 1
     units = [hp(2, "VDD", "VDD", "VDD", dummy=True), hp(21, "VDD", "HDRW", "G"),
-             hp(21, "VDD", "HDRRW", "G") if centre else hp(21, "VDD", "HDRW", "G"),
+             hp(21, "VDD", "HDRRW", "GR", low=True) if centre else hp(21, "VDD", "HDRW", "G"),
              hp(21, "VDD", "HDRW", "G"), hp(2, "VDD", "VDD", "VDD", dummy=True)]
     bands = [("VDD", 0.1, 1.5, True), ("HDRW", 1.85, 3.25, True), ("HDRRW", 3.6, 4.85, True)] if centre \
         else [("VDD", 0.1, 2.2, True), ("HDRW", 2.6, 4.85, True)]
     ROWS.append(row(7 + k, y, units, bands, taps="ntap1", hv=True))
     y += 8.4
-# R10: MH | MSH, 8 x 3 x 5/0.45 each with MHR, MSR at the centre of each half
-half_h = [hp(2, "VDD", "VDD", "VDD", dummy=True)] + [hp(3, "VDD", "HDR", "G") for _ in range(4)] + \
-    [hp(3, "VDD", "HDRR", "G")] + [hp(3, "VDD", "HDR", "G") for _ in range(4)] + \
+# R10: MH | MSH about x = 0, 8 x 5 and 8 x 3 x 5/0.45 with MHR (on GR), MSR at each half's centre
+half_h = [hp(2, "VDD", "VDD", "VDD", dummy=True)] + [hp(5, "VDD", "HDR", "G") for _ in range(4)] + \
+    [hp(5, "VDD", "HDRR", "GR", low=True)] + [hp(5, "VDD", "HDR", "G") for _ in range(4)] + \
     [hp(2, "VDD", "VDD", "VDD", dummy=True)]
 half_s = [hp(2, "VDD", "VDD", "VDD", dummy=True)] + [hp(3, "HDR", "VDDS", "RUN_B") for _ in range(4)] + \
     [hp(3, "HDRR", "VDDR", "RUN_B")] + [hp(3, "HDR", "VDDS", "RUN_B") for _ in range(4)] + \
     [hp(2, "VDD", "VDD", "VDD", dummy=True)]
 ROWS.append(row(10, y, half_h + half_s, [("VDD", 0.1, 1.0, False), ("VDDS", 0.1, 1.0, False),
                                          ("HDR", 1.35, 2.25, True), ("HDRR", 2.6, 3.5, True),
-                                         ("VDDR", 3.85, 4.85, True)], wide=True, taps="ntap1", hv=True))
+                                         ("VDDR", 3.85, 4.85, True)], wide=True, taps="ntap1", hv=True,
+                split=len(half_h)))
 HV1 = y + 5.0
 # the hv zone: one VDD n-well and one thick-oxide area
 xl = min(r[0] for r in ROWS[4:]) - 0.62
@@ -242,6 +260,8 @@ for x in (RX1, RX2 - 1.0):
 for yy in (RY1, RY2 - 1.0):
     place("ptap1", {"w": U % round(RX2 - RX1 - 2.8, 3), "l": "1u"}, RX1 + 1.4, yy)
     box(M1, RX1 + 0.2, yy + 0.2, RX2 - 0.2, yy + 0.8)
+place("ptap1", {"w": U % round(RX2 - RX1 - 2.8, 3), "l": "0.8u"}, RX1 + 1.4, PSTRIP)
+box(M1, RX1 + 0.2, PSTRIP + 0.15, RX2 - 0.2, PSTRIP + 0.65)
 cuts(VIA1, RX1 + 1.7, RY1 + 0.3, RX2 - 1.7, RY1 + 0.7)
 m2.append(("VSS", [RX1 + 1.6, RY1 + 0.15, RX2 - 1.6, RY1 + 0.85], 0, False))
 
@@ -256,7 +276,7 @@ SIDE = [("VSS", 5.0, 0, 1), ("RUN_B", 5.0, 3, 10),
         ("OUT", 23.2, 1, 2), ("HDRW", 23.2, 4, 9),
         ("PS", 25.8, 2, 3), ("VDD", 28.4, 4, 10)]
 CENTRE = [("VMR", -3.0, 1, 2), ("NSR", -1.5, 0, 1), ("VDDR", -1.5, 3, 10), ("PSR", 0.0, 2, 3),
-          ("NSREF", 1.5, 0, 1), ("HDRRW", 1.5, 5, 8), ("VREF", 3.0, 1, 1)]
+          ("NSREF", 1.5, 0, 1), ("HDRRW", 1.5, 5, 8), ("VREF", 3.0, 1, 1), ("GR", 0.0, 8, 10)]
 straps = [(n, s * x, 1.6, a, b) for n, x, a, b in SIDE for s in (-1, 1)] + \
     [(n, x, 0.8, a, b) for n, x, a, b in CENTRE]
 
@@ -290,7 +310,7 @@ def port(name, layer, x1, y1, x2, y2):
     top.shapes(ly.layer(*TXT[layer])).insert(db.DText(name, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
 
-for net in ("IN", "OUT", "VDD", "VSS", "VDDS", "G", "VMR", "VREF", "RUN_B", "WIDE_B"):
+for net in ("IN", "OUT", "VDD", "VSS", "VDDS", "G", "GR", "VMR", "VREF", "RUN_B", "WIDE_B"):
     x, w, y1, y2 = ends[net]
     port(net, M3, x - w / 2, y1, x + w / 2, y1 + 1.0)
 run = [r for n, r, i, g in m2 if n == "RUN"][0]

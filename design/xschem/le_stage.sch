@@ -11,17 +11,18 @@ C {devices/iopin.sym} 40 40 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} 40 60 0 0 {name=p4 lab=VSS}
 C {devices/iopin.sym} 40 80 0 0 {name=p5 lab=VDDS}
 C {devices/ipin.sym} 40 100 0 0 {name=p6 lab=G}
-C {devices/opin.sym} 40 120 0 0 {name=p7 lab=VMR}
-C {devices/iopin.sym} 40 140 0 0 {name=p8 lab=VREF}
-C {devices/ipin.sym} 40 160 0 0 {name=p9 lab=RUN}
-C {devices/ipin.sym} 40 180 0 0 {name=p10 lab=RUN_B}
-C {devices/ipin.sym} 40 200 0 0 {name=p11 lab=WIDE_B}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 100 0 0 {name=MH l=0.45u w=120u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/ipin.sym} 40 120 0 0 {name=p7 lab=GR}
+C {devices/opin.sym} 40 140 0 0 {name=p8 lab=VMR}
+C {devices/iopin.sym} 40 160 0 0 {name=p9 lab=VREF}
+C {devices/ipin.sym} 40 180 0 0 {name=p10 lab=RUN}
+C {devices/ipin.sym} 40 200 0 0 {name=p11 lab=RUN_B}
+C {devices/ipin.sym} 40 220 0 0 {name=p12 lab=WIDE_B}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 100 0 0 {name=MH l=0.45u w=200u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l12 lab=VDD}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l13 lab=G}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l14 lab=HDR}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l15 lab=VDD}
-T {MH: 24 x 5/0.45 hv -- the 200 Ohm current alone; narrow, so G stays within the OTA swing at ff_hot (0.51 V)} 270 80 0 0 0.2 0.2 {}
+T {MH: 40 x 5/0.45 hv -- G inside the OTA's range from ss_hot_bcs (0.25 V) to ff_hot (0.60 V)} 270 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 250 0 0 {name=MSH l=0.45u w=120u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 220 0 1 {name=l16 lab=HDR}
 C {devices/lab_pin.sym} 180 250 0 0 {name=l17 lab=RUN_B}
@@ -64,12 +65,12 @@ C {devices/lab_pin.sym} 180 850 0 0 {name=l41 lab=RUN}
 C {devices/lab_pin.sym} 220 880 0 1 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} 220 850 0 1 {name=l43 lab=VSS}
 T {MFN: 240/0.13 -- sized for about 3 Ohm with VGS = VDD} 270 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 100 0 0 {name=MHR l=0.45u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 100 0 0 {name=MHR l=0.45u w=25u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 70 0 1 {name=l44 lab=VDD}
-C {devices/lab_pin.sym} 880 100 0 0 {name=l45 lab=G}
+C {devices/lab_pin.sym} 880 100 0 0 {name=l45 lab=GR}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l46 lab=HDRR}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l47 lab=VDD}
-T {MHR: 3 of MH 24 fingers -- replica N = 8} 970 80 0 0 0.2 0.2 {}
+T {MHR: 5 of MH's 40 fingers -- N = 8; its gate GR is the OTA's output} 970 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 250 0 0 {name=MSR l=0.45u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 220 0 1 {name=l48 lab=HDRR}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l49 lab=RUN_B}
@@ -78,10 +79,10 @@ C {devices/lab_pin.sym} 920 250 0 1 {name=l51 lab=VDD}
 T {MSR: 1/8 of MSH} 970 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 100 0 0 {name=MHRW l=0.45u w=105u ng=21 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 70 0 1 {name=l52 lab=VDD}
-C {devices/lab_pin.sym} 1480 100 0 0 {name=l53 lab=G}
+C {devices/lab_pin.sym} 1480 100 0 0 {name=l53 lab=GR}
 C {devices/lab_pin.sym} 1520 130 0 1 {name=l54 lab=HDRRW}
 C {devices/lab_pin.sym} 1520 100 0 1 {name=l55 lab=VDD}
-T {MHRW: 1/8 of MHW} 1570 80 0 0 0.2 0.2 {}
+T {MHRW: 1/8 of MHW, on GR} 1570 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 250 0 0 {name=MSRW l=0.45u w=105u ng=21 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 220 0 1 {name=l56 lab=HDRRW}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l57 lab=WIDE_B}
@@ -112,15 +113,15 @@ C {devices/lab_pin.sym} 880 850 0 0 {name=l73 lab=RUN}
 C {devices/lab_pin.sym} 920 880 0 1 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 920 850 0 1 {name=l75 lab=VSS}
 T {MFNR: 1/8 of MFN} 970 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 700 0 0 {name=MREF l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 700 0 0 {name=MREF l=0.5u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 670 0 1 {name=l76 lab=VREF}
 C {devices/lab_pin.sym} 2080 700 0 0 {name=l77 lab=VREF}
 C {devices/lab_pin.sym} 2120 730 0 1 {name=l78 lab=NSREF}
 C {devices/lab_pin.sym} 2120 700 0 1 {name=l79 lab=VSS}
-T {MREF: one MN finger -- IREF_LOOP = stage current / 48} 2170 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 850 0 0 {name=MFREF l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MREF: one MNR unit, 3 x 10/0.5 -- IREF_LOOP = stage current / 16 (16.8 / 84 uA)} 2170 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 850 0 0 {name=MFREF l=0.13u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 820 0 1 {name=l80 lab=NSREF}
 C {devices/lab_pin.sym} 2080 850 0 0 {name=l81 lab=RUN}
 C {devices/lab_pin.sym} 2120 880 0 1 {name=l82 lab=VSS}
 C {devices/lab_pin.sym} 2120 850 0 1 {name=l83 lab=VSS}
-T {MFREF: footer copy for equal drops} 2170 830 0 0 0.2 0.2 {}
+T {MFREF: 3 x 5/0.13 -- MFN's width per MN width, so equal drops} 2170 830 0 0 0.2 0.2 {}
