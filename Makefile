@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 DRAWN := le_stage le_fbbank
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlists layout extracted layout-png rtl logic tt model flow flow-png test signoff crossings datasheet schematics clean
+.PHONY: all deps netlists layout extracted layout-png antenna rtl logic tt model flow flow-png test signoff crossings datasheet schematics clean
 
 BENCHES := ac noise headroom stab start power wake sleep logic model flow
 
@@ -58,6 +58,22 @@ $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/xschem/%.spice signoff/%
 
 $(BUILD)/extracted/%.merged.spice: $(BUILD)/extracted/%.spice layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py $< $@
+
+# the kit's antenna deck on each drawn cell, one thread; a failed run or a missing report fails
+ANTENNA_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+antenna: layout
+	@mkdir -p $(BUILD)/antenna
+	@for cell in $(DRAWN); do \
+		rm -rf $(BUILD)/antenna/$$cell; \
+		$(LAYOUT_PYTHON) $(ANTENNA_DECK) --path=$(BUILD)/gds/$$cell.gds --topcell=$$cell \
+			--antenna_only --mp=1 --density_thr=1 --run_dir=$(BUILD)/antenna/$$cell \
+			> $(BUILD)/antenna/$$cell.log 2>&1; rc=$$?; \
+		report=$$(ls $(BUILD)/antenna/$$cell/*_antenna.lyrdb 2>/dev/null | head -n 1); \
+		if [ -z "$$report" ]; then echo "antenna $$cell: no report, deck exit $$rc ($(BUILD)/antenna/$$cell.log)"; exit 1; fi; \
+		n=$$(grep -c '<item>' $$report || true); \
+		echo "antenna $$cell: violations = $$n, deck exit $$rc"; \
+		if [ $$rc -ne 0 ] || [ $$n -ne 0 ]; then exit 1; fi; \
+	done
 
 # the committed pictures of the drawn cells
 layout-png: layout
