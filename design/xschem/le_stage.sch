@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 920 70 0 1 {name=l44 lab=VDD}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l45 lab=GR}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l46 lab=HDRR}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l47 lab=VDD}
-T {MHR: 5 of MH's 40 fingers -- N = 8; its gate GR is the OTA's output} 970 80 0 0 0.2 0.2 {}
+T {MHR: 5 of MH's 40 fingers: N = 8; gate on GR} 970 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 250 0 0 {name=MSR l=0.45u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 220 0 1 {name=l48 lab=HDRR}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l49 lab=RUN_B}
