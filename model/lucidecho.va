@@ -30,13 +30,20 @@ module lucidecho(IN, OUT, VDD, VSS, EN, SEL);
     parameter real rout_50 = 801 from (0:inf);
     parameter real cout_200 = 0.5e-12 from [0:inf);
     parameter real cout_50 = 0.4e-12 from [0:inf);
-    // noise at the gain's input, in series with the pin: V^2/Hz, and V^2 at 1 Hz over f^exponent
-    parameter real white_200 = 1.9e-18 from [0:inf);
-    parameter real white_50 = 0.75e-18 from [0:inf);
-    parameter real flicker_200 = 0 from [0:inf);
-    parameter real flicker_50 = 0 from [0:inf);
-    parameter real exponent_200 = 1.0 from (0:inf);
-    parameter real exponent_50 = 1.0 from (0:inf);
+    // the gain's input noise, beside RF's own thermal noise: a voltage in series with the pin
+    // (V^2/Hz, and V^2 at 1 Hz over f^exponent) and a current into it (A^2/Hz, A^2 at 1 Hz)
+    parameter real vn_white_200 = 1.9e-18 from [0:inf);
+    parameter real vn_white_50 = 0.75e-18 from [0:inf);
+    parameter real vn_flicker_200 = 0 from [0:inf);
+    parameter real vn_flicker_50 = 0 from [0:inf);
+    parameter real vn_exponent_200 = 1.0 from (0:inf);
+    parameter real vn_exponent_50 = 1.0 from (0:inf);
+    parameter real in_white_200 = 0 from [0:inf);
+    parameter real in_white_50 = 0 from [0:inf);
+    parameter real in_flicker_200 = 0 from [0:inf);
+    parameter real in_flicker_50 = 0 from [0:inf);
+    parameter real in_exponent_200 = 1.0 from (0:inf);
+    parameter real in_exponent_50 = 1.0 from (0:inf);
     // open-circuit swing of the gain above and below Vq
     parameter real up_200 = 1.41 from (0:inf);
     parameter real down_200 = 0.91 from (0:inf);
@@ -53,7 +60,8 @@ module lucidecho(IN, OUT, VDD, VSS, EN, SEL);
     parameter real logic_width = 0.03 from (0:inf);
 
     real half, select, enable, vq, gain, tau1, tau2, rfb, cfb, cin, rout, cout;
-    real white, flicker, exponent, up, down, tau_wake, supply;
+    real vn_white, vn_flicker, vn_exponent, in_white, in_flicker, in_exponent;
+    real up, down, tau_wake, supply;
     real drive, swing;
 
     analog begin
@@ -72,9 +80,12 @@ module lucidecho(IN, OUT, VDD, VSS, EN, SEL);
         cin = cin_200 + select*(cin_50 - cin_200);
         rout = rout_200 + select*(rout_50 - rout_200);
         cout = cout_200 + select*(cout_50 - cout_200);
-        white = white_200 + select*(white_50 - white_200);
-        flicker = flicker_200 + select*(flicker_50 - flicker_200);
-        exponent = exponent_200 + select*(exponent_50 - exponent_200);
+        vn_white = vn_white_200 + select*(vn_white_50 - vn_white_200);
+        vn_flicker = vn_flicker_200 + select*(vn_flicker_50 - vn_flicker_200);
+        vn_exponent = vn_exponent_200 + select*(vn_exponent_50 - vn_exponent_200);
+        in_white = in_white_200 + select*(in_white_50 - in_white_200);
+        in_flicker = in_flicker_200 + select*(in_flicker_50 - in_flicker_200);
+        in_exponent = in_exponent_200 + select*(in_exponent_50 - in_exponent_200);
         up = up_200 + select*(up_50 - up_200);
         down = down_200 + select*(down_50 - down_200);
         tau_wake = wake_200 + select*(wake_50 - wake_200);
@@ -89,9 +100,15 @@ module lucidecho(IN, OUT, VDD, VSS, EN, SEL);
         I(IN, OUT) <+ V(IN, OUT)/rfb + ddt(cfb*V(IN, OUT));
         I(IN, VSS) <+ ddt(cin*V(IN, VSS));
 
-        // gate noise across a noiseless 1 Ohm
+        // RF's thermal noise
+        I(IN, OUT) <+ white_noise(4*`P_K*$temperature/rfb, "rf");
+
+        // input noise current
+        I(IN, VSS) <+ white_noise(in_white, "in_white") + flicker_noise(in_flicker, in_exponent, "in_flicker");
+
+        // input noise voltage across a noiseless 1 Ohm
         I(noise) <+ V(noise);
-        I(noise) <+ white_noise(white, "white") + flicker_noise(flicker, exponent, "flicker");
+        I(noise) <+ white_noise(vn_white, "vn_white") + flicker_noise(vn_flicker, vn_exponent, "vn_flicker");
 
         // inverting gain through two poles, scaled by the wake state
         drive = -gain*V(awake)*(V(IN, VSS) - vq + V(noise));

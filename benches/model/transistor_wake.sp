@@ -3,14 +3,16 @@ LucidEcho model bench: the transistors' wake, both settings
 * operating point, so the coupling capacitor and the load's return sit at the quiescent
 * level. The controls step through 100 Ohm as the controller sequences them: S1 (TRACK)
 * opens at EN's fall and the power path (RUN, and WIDE_B in the 50 Ohm setting) 1 ns later,
-* after the delay cell; the power path closes 1 ns after EN's rise and S1 1.2 us later, on
-* the reconnect timer at 50 MHz.
+* after lucidecho's delay cell; the power path closes 1 ns after EN's rise and S1 on the
+* reconnect timer with CLK at its fastest, which model/fit.py writes (controller.spice) from
+* the controller's RTL.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $SIGNOFF_DIR/controller.spice
 .include ../../design/spice/le_analog.sp
 .include ../fixture.sp
 .include wake_enable.sp
-.param sel50=0 delay=1n reconnect=1.2u
+.param sel50=0 delay=1n
 .csparam reconnect_s={wake+reconnect}
 
 vsupply vdd 0 {vdd}
