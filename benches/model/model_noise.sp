@@ -19,34 +19,34 @@ vselect sel_level 0 {vdd*sel50}
 rselect sel_level sel 100
 
 .control
-noise v(out) vsource dec 10 1e6 25e6
+noise v(out) vsource dec 10 1e6 30e6
 setplot noise1
 write model_noise_200_200.raw inoise_spectrum onoise_spectrum
 
 alter @r.xfixture.xcore.rsource[resistance] = 50
-noise v(out) vsource dec 10 1e6 25e6
+noise v(out) vsource dec 10 1e6 30e6
 setplot noise3
 write model_noise_200_50.raw inoise_spectrum onoise_spectrum
 
 alter @r.xfixture.xcore.rsource[resistance] = 100
-noise v(out) vsource dec 10 1e6 25e6
+noise v(out) vsource dec 10 1e6 30e6
 setplot noise5
 write model_noise_200_100.raw inoise_spectrum onoise_spectrum
 
 alterparam sel50=1
 alterparam rsrc=50
 reset
-noise v(out) vsource dec 10 1e6 25e6
+noise v(out) vsource dec 10 1e6 30e6
 setplot noise7
 write model_noise_50_50.raw inoise_spectrum onoise_spectrum
 
 alter @r.xfixture.xcore.rsource[resistance] = 200
-noise v(out) vsource dec 10 1e6 25e6
+noise v(out) vsource dec 10 1e6 30e6
 setplot noise9
 write model_noise_50_200.raw inoise_spectrum onoise_spectrum
 
 alter @r.xfixture.xcore.rsource[resistance] = 100
-noise v(out) vsource dec 10 1e6 25e6
+noise v(out) vsource dec 10 1e6 30e6
 setplot noise11
 write model_noise_50_100.raw inoise_spectrum onoise_spectrum
 .endc

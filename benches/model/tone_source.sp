@@ -1,7 +1,7 @@
-* Tone from the source, its amplitude stepped by a fixed ratio every few periods, at the
-* tone's zero crossings: 5 MHz for the fit, 10 MHz for a check outside it. The step limit
-* is 4.9 ns at 5 MHz and scales with the period.
-.param tone=5e6 periods=3 steps=16 first=2m ratio=1.36
+* Tone from the source, its amplitude stepped by a fixed ratio every 2.5 periods (the two
+* read and half a period to settle), at the tone's zero crossings: 5 MHz for the fit, 10 MHz
+* for a check outside it. The step limit is 4.9 ns at 5 MHz and scales with the period.
+.param tone=5e6 periods=2.5 steps=16 first=2m ratio=1.36
 .csparam tone_hz={tone}
 .csparam tone_step_s={periods/tone}
 .csparam tone_steps={steps}

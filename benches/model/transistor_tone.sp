@@ -33,10 +33,9 @@ if time[length(time) - 1] < tone_stop_s*0.999
 end
 write transistor_tone_50.raw v(src) v(pin) v(out)
 
-* 10 MHz from the 5 MHz run's fifth step to the same top step, 2.5 periods a step
+* 10 MHz from the 5 MHz run's fifth step to the same top step
 alterparam sel50=0
 alterparam tone=10e6
-alterparam periods=2.5
 alterparam steps=12
 alterparam first=6.84m
 reset

@@ -107,3 +107,68 @@ proportion to the limits. With the limits scaled by 0.97 to 1.03 (ss_hot, 50 Ohm
 to 1.3 times as fast in log, varying from one pair of trials to the next. Fix: a second model
 run and a secant step in log through the two. The model's 1 dB compression is then within 0.3%
 of the transistors' in both settings at the four corners.
+
+## NF away from the fitted point: one noise voltage for the whole stage
+All of the model's noise was one voltage at the gain's input, fitted from the setting's own
+source. In the 50 Ohm setting at ss_hot its NF read 4.57 against the transistors' 4.97 dB at
+2 MHz and 4.25 against 3.86 dB at 20 MHz, within 0.03 dB at 5 MHz; from a 100 Ohm source it was
+0.4 to 0.5 dB off. Cause: RF's own thermal noise, 4kT/RF into the pin, is a current: its
+share of the NF scales with the source resistance and follows the feedback's transfer, not
+the gain's input. A voltage fitted at one source resistance carries it only there. Fix: RF
+makes its thermal noise at the run's temperature, and the gain's input has a noise voltage
+and a noise current, each white plus flicker. The fit reads each setting from 200 and 50 Ohm
+and takes the model's transfers from three model runs (input noise off, a unit voltage alone,
+a unit current alone). With RF's noise in place the fitted current is negligible (below
+1e-26 A^2/Hz in the band, under 0.1% of the added noise from 200 Ohm): RF's thermal noise
+was the stage's input current.
+
+## The bias loop's noise below 1 MHz does not fit a power law
+Fitted from 100 kHz to 20 MHz, the 50 Ohm setting's NF was still 0.35 dB high at 2 MHz and
+0.22 dB low at 20 MHz (tt). Cause: its added noise falls as f^-2.2 from 100 to 600 kHz (the
+replica loop's noise on the header's gate) and then as 1/f, which no single white-plus-flicker
+term follows. Fix: the noise is fitted over the amplifier's band, 1 to 20 MHz; below 1 MHz the
+model's noise is an extrapolation and reads low in the 50 Ohm setting.
+
+## The noise fit stopped in a local minimum
+A least-squares fit in log of the six noise values (white, flicker and exponent of the voltage
+and the current) from fixed starts ended with the current's white density at 4e-34 A^2/Hz and
+its exponent at the bound (tt, 200 Ohm), where the pointwise solution held 1e-26. Fix: for each
+pair of exponents on a grid (0.5 to 3 by 0.05) the four densities are a linear least squares
+in the relative error with none below zero, and the best pair is kept.
+
+## Figures outside the fit
+The gain's two poles and the feedback are fitted from 1 to 200 MHz, so the 5 MHz gain error is
+the fit's residual. The bench also prints cases that the fit does not see: the gain at
+100 kHz, NF from 100 Ohm (2, 5 and 20 MHz), and a 10 MHz tone's 1 dB point (200 Ohm setting,
+the one whose 1 dB point is the lower). NF at 2 and 20 MHz from the setting's own source lie
+inside the noise fit's band: they test its shape, not an unfitted case. The 1 dB point at
+5 MHz is the transistors' by construction (the swing limits are scaled until it is).
+
+The gain at 100 kHz is 0.16 dB high in the 50 Ohm setting at tt and ss_hot: the transistors'
+gain falls there and the model's does not. The model has no VDDS pin, so the header's supply
+node, whose 100 nF bypass is 16 Ohm at 100 kHz, is not in it.
+
+## Wake deck through lucidecho's drive cells
+The transistors' wake deck was run once through lucidecho's own delay cell and inverters with
+a stand-in controller. At tt the wake read the same (15 ns and 5.2 ns before S1 recloses)
+with 30% more run time, so the deck keeps its timed controls; only the reconnect timer comes
+from the controller's RTL (ReconnectCycles at the fastest CLK), and the load from the fixture.
+
+## Five corners with the noise voltage and current
+Model against transistors, the worse setting unless named (signoff sim ... model, this
+revision, schematic le_bias, le_ota, le_hold with the drawn stage and bank extracted):
+
+| corner | gain error 5 MHz (dB) | gain error 100 kHz (dB) | NF error 2 and 20 MHz (dB) | NF error from 100 Ohm (dB) | 1 dB point 10 MHz, 200 Ohm, model / transistors (mVpp) |
+|---|---|---|---|---|---|
+| tt | 0.004 | 0.164 | 0.014 | 0.010 | 463.3 / 465.8 |
+| ss_cold | 0.005 | 0.139 | 0.005 | 0.004 | 619.1 / 625.2 |
+| ss_hot | 0.005 | 0.157 | 0.007 | 0.005 | 458.6 / 461.4 |
+| ss_hot_bcs | 0.003 | 0.260 | 0.008 | 0.006 | 470.9 / 473.4 |
+| ff_hot | 0.003 | 0.220 | 0.032 | 0.024 | 250.8 / 251.9 |
+
+The 100 kHz error is the 50 Ohm setting's at every corner (the missing VDDS, above). The tone
+now steps every 2.5 periods, at 5 MHz too (3 before): the transistors' 5 MHz 1 dB point moved
+by 0.2% (tt, 200 Ohm: 465.2 against 466.2 mVpp). The bench's own time, run alone against the
+former revision at the same moment: tt 32.4 against 28.3 s, ss_hot 25.3 against 23.5 s; the
+four added noise runs each repeat an operating point, whose gmin stepping fails at tt before
+source stepping converges.
