@@ -390,6 +390,8 @@ def test_reconnect_time_from_the_controller(tmp_path):
     rtl.write_text("module m;\nendmodule\n")
     with pytest.raises(MeasError, match="ReconnectCycles"):
         reconnect_time(rtl)
+    with pytest.raises(MeasError, match="no such file"):
+        reconnect_time(tmp_path / "missing.sv")
 
 
 @pytest.mark.parametrize("model, transistor", [

@@ -111,8 +111,9 @@ of the transistors' in both settings at the four corners.
 ## NF away from the fitted point: one noise voltage for the whole stage
 All of the model's noise was one voltage at the gain's input, fitted from the setting's own
 source. In the 50 Ohm setting at ss_hot its NF read 4.57 against the transistors' 4.97 dB at
-2 MHz and 4.25 against 3.86 dB at 20 MHz, within 0.03 dB at 5 MHz; from a 100 Ohm source it was
-0.4 to 0.5 dB off. Cause: RF's own thermal noise, 4kT/RF into the pin, is a current: its
+2 MHz and 4.25 against 3.86 dB at 20 MHz, within 0.03 dB at 5 MHz. From a 100 Ohm source (the
+former card through this bench's noise deck) it read 0.28 to 0.44 dB high in the 200 Ohm setting
+and 0.17 to 0.72 dB low in the 50 Ohm one at 2, 5 and 20 MHz. Cause: RF's own thermal noise, 4kT/RF into the pin, is a current: its
 share of the NF scales with the source resistance and follows the feedback's transfer, not
 the gain's input. A voltage fitted at one source resistance carries it only there. Fix: RF
 makes its thermal noise at the run's temperature, and the gain's input has a noise voltage
