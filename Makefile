@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 DRAWN := le_stage le_fbbank
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlists layout extracted layout-png antenna rtl bench-rtl logic tt model flow flow-png test signoff crossings datasheet schematics clean
+.PHONY: all deps netlists layout extracted layout-png antenna rtl bench-rtl logic tt model flow flow-png test signoff crossings wake-cases mismatch datasheet schematics clean
 
 BENCHES := ac noise headroom stab start power wake sleep logic model flow
 
@@ -142,6 +142,27 @@ crossings: all
 			|| exit 1; \
 	done
 	$(PYTHON) sweeps/crossings.py docs/crossings_results.md
+
+# wake cases outside CI: CLK at 10 and 20 MHz, a setting changed in sleep; every corner,
+# four runs at a time
+WAKE_CASES := wake_10mhz wake_setting
+CORNERS := tt ss_cold ss_hot ff_hot ss_hot_bcs
+
+wake-cases: all
+	rm -rf $(BUILD)/wake_cases
+	mkdir -p $(BUILD)/wake_cases
+	for bench in $(WAKE_CASES); do for corner in $(CORNERS); do echo $$bench $$corner; done; done | \
+		xargs -P 4 -L 1 sh -c 'signoff sim sweeps/wake_cases.toml $$0 --corner $$1 --samples 0 \
+			--out $(BUILD)/wake_cases/$$0_$$1 > $(BUILD)/wake_cases/$$0_$$1.log 2>&1; \
+			echo "$$0 $$1: exit $$?"'
+	$(PYTHON) sweeps/cases.py wake $(BUILD)/wake_cases docs/wake_cases_results.md
+
+# the ac bench over the same 16 mismatch samples on the merged netlist and on Magic's
+mismatch: all
+	rm -rf $(BUILD)/mismatch
+	signoff sim signoff/lucidecho.toml ac --corner tt --samples 16 -j 4 --out $(BUILD)/mismatch/merged > $(BUILD)/mismatch_merged.log 2>&1 || true
+	signoff sim sweeps/mismatch_fingers.toml ac --corner tt --samples 16 -j 4 --out $(BUILD)/mismatch/fingers > $(BUILD)/mismatch_fingers.log 2>&1 || true
+	$(PYTHON) sweeps/cases.py mismatch $(BUILD)/mismatch docs/mismatch_results.md
 
 # the datasheet from a finished run of signoff/lucidecho.toml; RUN_NAME names that run
 RUN ?= $(BUILD)/signoff/lucidecho

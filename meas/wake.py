@@ -1,5 +1,4 @@
-"""Wake time: from the enable's rising edge until the gain stays within a tolerance of its
-settled value before sleep."""
+"""Wake time from a transient with a steady tone at the input."""
 
 import math
 
@@ -40,8 +39,7 @@ def lock_in(time, signal, tone):
     step = period / m
     grid = time[0] + step * np.arange(int((time[-1] - time[0]) / step) + 1)
     samples = np.interp(grid, time, signal)
-    # The output's level moves while the stage wakes, and a ramp leaks into an I/Q sum; a
-    # one-period moving average holds the level and none of the tone, so it is taken off.
+    # level off: a ramp leaks into an I/Q sum
     sums = np.concatenate([[0.0], np.cumsum(samples)])
     level = (sums[m:] - sums[:-m]) / m
     grid, samples = grid[m // 2: m // 2 + level.size], samples[m // 2: m // 2 + level.size] - level
@@ -105,7 +103,7 @@ def envelope(grid, samples, knots, tone, phase, misfit, periods, terms):
     steps = level_steps(span, tone) if terms < 2 * periods else np.empty((n, 0))
     fits = np.empty((firsts.size, count))
     worst = np.empty(firsts.size)
-    # Fits that start at the same phase of the tone share a basis.
+    # one basis for each phase of the tone
     for offset in range(0, SAMPLES_PER_PERIOD, KNOT):
         which = np.nonzero(firsts % SAMPLES_PER_PERIOD == offset)[0]
         if which.size == 0:
@@ -117,8 +115,7 @@ def envelope(grid, samples, knots, tone, phase, misfit, periods, terms):
         solver = np.linalg.solve(np.einsum("ji,jk->ik", basis, basis), basis.T)
         coefficients = np.einsum("wj,ij->wi", windows, solver)
         residual = windows - np.einsum("wi,ji->wj", coefficients, basis)
-        # The level step, one column more: what the fit above leaves of each step, and the
-        # step's height that takes the most of each window's residual with it.
+        # the best level step, one column more
         step_fit = np.einsum("ij,jp->ip", solver, steps)
         step_left = steps - np.einsum("ji,ip->jp", basis, step_fit)
         norm = np.einsum("jp,jp->p", step_left, step_left)
@@ -203,7 +200,6 @@ def wake_time(path, tone, vdd, tolerance_db=0.5, pin_name="v(pin)", out_name="v(
 
     centres, pin = lock_in(time, vectors["v(pin)"], tone)
     _, out = lock_in(time, vectors["v(out)"], tone)
-    # Each amplitude takes samples from one period either side of its centre.
     before = (centres - period >= start) & (centres + period <= stop)
     after = centres - period >= rise
     if not np.any(before) or not np.any(after):
@@ -224,14 +220,14 @@ def wake_time(path, tone, vdd, tolerance_db=0.5, pin_name="v(pin)", out_name="v(
             f"{path}: gain not settled before the sleep "
             f"({np.ptp(gain_db[before]):.3g} dB over {REFERENCE_PERIODS} periods)")
 
-    # A record whose gain does not drop in sleep shows no wake (an amplifier that never ran).
+    # an amplifier that never ran shows no sleep
     asleep = (centres - period >= fall + (rise - fall) / 4) & (centres + period <= rise - (rise - fall) / 4)
     if not np.any(asleep):
         raise MeasError(f"{path}: record too short around the sleep")
     if np.max(gain_db[asleep]) > reference_db - SLEEP_DROP_DB:
         raise MeasError(f"{path}: the gain does not drop by {SLEEP_DROP_DB:g} dB in sleep: no sleep and wake in the record")
 
-    # The gain at each knot, with each tone in the phase it had before the sleep.
+    # gain at the knots, each tone in its phase before the sleep
     amplitudes = {}
     for name in ("v(pin)", "v(out)"):
         size, phase = tone_fit(time, vectors[name], tone, start, stop)
@@ -272,7 +268,7 @@ def wake_time(path, tone, vdd, tolerance_db=0.5, pin_name="v(pin)", out_name="v(
         return time[-1] - rise, True
     if unread[last]:
         return knots[last + 1] - rise, False
-    # The crossing between the last knot outside and the first one inside for good.
+    # crossing between the last knot outside and the first inside
     low, high = error[last], error[last + 1]
     fraction = 1.0 if not np.isfinite(low) else (low - tolerance_db) / (low - high)
     return knots[last] + fraction * (knots[last + 1] - knots[last]) - rise, False

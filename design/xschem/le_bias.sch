@@ -104,62 +104,62 @@ C {devices/lab_pin.sym} 180 400 0 0 {name=l56 lab=VN}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l58 lab=VSS}
 T {MNO: 8 fingers of MN1's unit} 250 340 0 0 0.2 0.2 {}
-T {IREF_LOOP: units of 3 fingers (2.8 uA); group A 2 units = 5.6 uA for 0.27 mA in the stage, with group B 10 units = 28 uA for 1.35 mA} 40 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 650 0 0 {name=MLA1 l=4u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {IREF_LOOP into MREF (3 MN fingers, stage / 16): units of 9 fingers (8.4 uA); group A 2 units = 16.8 uA for 0.27 mA in the stage, with group B 10 units = 84 uA for 1.35 mA} 40 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 650 0 0 {name=MLA1 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 680 0 1 {name=l59 lab=IREF_LOOP}
 C {devices/lab_pin.sym} 180 650 0 0 {name=l60 lab=VP}
 C {devices/lab_pin.sym} 220 620 0 1 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 220 650 0 1 {name=l62 lab=VDD}
 T {MLA1: unit, L 4 um: 1.2% over 0.3 to 0.7 V} 250 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 650 0 0 {name=MLA2 l=4u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 650 0 0 {name=MLA2 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 680 0 1 {name=l63 lab=IREF_LOOP}
 C {devices/lab_pin.sym} 680 650 0 0 {name=l64 lab=VP}
 C {devices/lab_pin.sym} 720 620 0 1 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 720 650 0 1 {name=l66 lab=VDD}
 T {MLA2: unit, L 4 um: 1.2% over 0.3 to 0.7 V} 750 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 650 0 0 {name=MLB7 l=4u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 650 0 0 {name=MLB7 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 680 0 1 {name=l67 lab=IREF_LOOP}
 C {devices/lab_pin.sym} 1180 650 0 0 {name=l68 lab=VPB}
 C {devices/lab_pin.sym} 1220 620 0 1 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 1220 650 0 1 {name=l70 lab=VDD}
 T {MLB7: unit, switched by MSEL} 1250 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 650 0 0 {name=MLB8 l=4u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 650 0 0 {name=MLB8 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 680 0 1 {name=l71 lab=IREF_LOOP}
 C {devices/lab_pin.sym} 1680 650 0 0 {name=l72 lab=VPB}
 C {devices/lab_pin.sym} 1720 620 0 1 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} 1720 650 0 1 {name=l74 lab=VDD}
 T {MLB8: unit, switched by MSEL} 1750 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=MLB1 l=4u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=MLB1 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 930 0 1 {name=l79 lab=IREF_LOOP}
 C {devices/lab_pin.sym} 180 900 0 0 {name=l80 lab=VPB}
 C {devices/lab_pin.sym} 220 870 0 1 {name=l81 lab=VDD}
 C {devices/lab_pin.sym} 220 900 0 1 {name=l82 lab=VDD}
 T {MLB1: unit, switched by MSEL} 250 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 900 0 0 {name=MLB2 l=4u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 900 0 0 {name=MLB2 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 930 0 1 {name=l83 lab=IREF_LOOP}
 C {devices/lab_pin.sym} 680 900 0 0 {name=l84 lab=VPB}
 C {devices/lab_pin.sym} 720 870 0 1 {name=l85 lab=VDD}
 C {devices/lab_pin.sym} 720 900 0 1 {name=l86 lab=VDD}
 T {MLB2: unit, switched by MSEL} 750 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MLB3 l=4u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MLB3 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l87 lab=IREF_LOOP}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l88 lab=VPB}
 C {devices/lab_pin.sym} 1220 870 0 1 {name=l89 lab=VDD}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l90 lab=VDD}
 T {MLB3: unit, switched by MSEL} 1250 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 900 0 0 {name=MLB4 l=4u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 900 0 0 {name=MLB4 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 930 0 1 {name=l91 lab=IREF_LOOP}
 C {devices/lab_pin.sym} 1680 900 0 0 {name=l92 lab=VPB}
 C {devices/lab_pin.sym} 1720 870 0 1 {name=l93 lab=VDD}
 C {devices/lab_pin.sym} 1720 900 0 1 {name=l94 lab=VDD}
 T {MLB4: unit, switched by MSEL} 1750 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 900 0 0 {name=MLB5 l=4u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 900 0 0 {name=MLB5 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2220 930 0 1 {name=l95 lab=IREF_LOOP}
 C {devices/lab_pin.sym} 2180 900 0 0 {name=l96 lab=VPB}
 C {devices/lab_pin.sym} 2220 870 0 1 {name=l97 lab=VDD}
 C {devices/lab_pin.sym} 2220 900 0 1 {name=l98 lab=VDD}
 T {MLB5: unit, switched by MSEL} 2250 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 900 0 0 {name=MLB6 l=4u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 900 0 0 {name=MLB6 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 930 0 1 {name=l99 lab=IREF_LOOP}
 C {devices/lab_pin.sym} 2680 900 0 0 {name=l100 lab=VPB}
 C {devices/lab_pin.sym} 2720 870 0 1 {name=l101 lab=VDD}
