@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 DRAWN := le_stage le_fbbank
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlists layout extracted layout-png rtl logic tt model flow flow-png test signoff crossings datasheet schematics clean
+.PHONY: all deps netlists layout extracted layout-png rtl logic logic-routed tt model flow flow-png test signoff crossings datasheet schematics clean
 
 BENCHES := ac noise headroom stab start power wake sleep logic model flow
 
@@ -91,6 +91,35 @@ logic: $(BUILD)/rtl/le_ctrl_tb.vvp $(BUILD)/rtl/le_ctrl_reset_tb.vvp
 	vvp -n $(BUILD)/rtl/le_ctrl_reset_tb.vvp > $(BUILD)/rtl/reset.log
 	@grep -h -E '^(failures|reset_unknowns) = ' $(BUILD)/rtl/bench.log $(BUILD)/rtl/reset.log
 	@grep -q '^failures = ' $(BUILD)/rtl/bench.log && grep -q '^reset_unknowns = ' $(BUILD)/rtl/reset.log
+
+# The same bench and reset test on the flow's routed netlist (make flow first; the flow's
+# script runs this after routing). The kit's cell models lose their specify blocks, which
+# Icarus refuses; their timing checks' delayed inputs become the inputs themselves. The delay
+# cells keep their shortest delay at the fast corner, since the sleep gate's order of events
+# rests on them; every other cell switches in zero time.
+ROUTED := $(BUILD)/flow/results/ihp-sg13g2/le_ctrl/base/6_final.v
+CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+logic-routed: $(BUILD)/rtl/cells_functional.v
+	@test -f $(ROUTED) || { echo "logic-routed: no routed netlist, run make flow" >&2; exit 1; }
+	$(PYTHON) rtl/routed_flops.py $(ROUTED) $(BUILD)/rtl/routed_flops.svh
+	iverilog -g2012 -DROUTED -I$(BUILD)/rtl -o $(BUILD)/rtl/routed_tb.vvp rtl/le_ctrl_tb.sv \
+		$(ROUTED) $(BUILD)/rtl/cells_functional.v $(CELL_MODELS)/sg13g2_udp.v
+	iverilog -g2012 -o $(BUILD)/rtl/routed_reset_tb.vvp rtl/le_ctrl_reset_tb.sv \
+		$(ROUTED) $(BUILD)/rtl/cells_functional.v $(CELL_MODELS)/sg13g2_udp.v
+	vvp -n $(BUILD)/rtl/routed_tb.vvp > $(BUILD)/rtl/routed_bench.log
+	vvp -n $(BUILD)/rtl/routed_reset_tb.vvp > $(BUILD)/rtl/routed_reset.log
+	@sed -n 's/^failures = /routed_failures = /p' $(BUILD)/rtl/routed_bench.log
+	@sed -n 's/^reset_unknowns = /routed_reset_unknowns = /p' $(BUILD)/rtl/routed_reset.log
+	@grep -q '^failures = ' $(BUILD)/rtl/routed_bench.log && grep -q '^reset_unknowns = ' $(BUILD)/rtl/routed_reset.log
+
+$(BUILD)/rtl/cells_functional.v: $(CELL_MODELS)/sg13g2_stdcell.v
+	@mkdir -p $(BUILD)/rtl
+	sed -e '/^[[:space:]]*specify/,/^[[:space:]]*endspecify/d' -e 's/delayed_\([A-Z0-9_]*\)/\1/g' \
+		-e '/^module sg13g2_dlygate4sd1_1 /,/^endmodule/s/buf (X, A);/buf #0.08 (X, A);/' \
+		-e '/^module sg13g2_dlygate4sd2_1 /,/^endmodule/s/buf (X, A);/buf #0.12 (X, A);/' \
+		-e '/^module sg13g2_dlygate4sd3_1 /,/^endmodule/s/buf (X, A);/buf #0.24 (X, A);/' $< > $@
+	test $$(grep -c 'buf #0' $@) = 3
 
 $(BUILD)/rtl/le_ctrl_tb.vvp: rtl/le_ctrl_tb.sv rtl/le_ctrl.sv
 	@mkdir -p $(BUILD)/rtl

@@ -33,8 +33,8 @@ if {$clock_pins ne {gate_awake.front/B}} {
 
 # the sleep gate's cells and inner nets as in rtl/le_ctrl.sv
 set cells {
-  front sg13g2_and2_1  spacer sg13g2_dlygate4sd1_1  window sg13g2_nor3_1  hold sg13g2_dlhq_1
-  rest sg13g2_nor2_1  wake sg13g2_inv_1  gate sg13g2_and2_1
+  front sg13g2_and2_1  spacer sg13g2_dlygate4sd1_1  window sg13g2_nor3_1  hold sg13g2_dlhrq_1
+  rest sg13g2_nor2_1  wake sg13g2_inv_1  gate sg13g2_and2_1  settle sg13g2_dlygate4sd3_1
 }
 dict for {name master} $cells {
   set inst [$block findInst gate_awake.$name]
@@ -47,7 +47,8 @@ set nets {
   early {front/X spacer/A window/A}
   late {gate/B spacer/X window/B}
   open {hold/GATE window/Y}
-  idle {rest/Y wake/A window/C}
+  idle {rest/Y settle/A wake/A}
+  idle_late {settle/X window/C}
   enable_held {gate/A hold/Q rest/B}
 }
 dict for {name pins} $nets {

@@ -12,4 +12,5 @@ set_dont_touch [get_nets gate_awake.*]
 # rest and hold take RUN, whose fanout repair must stay free to buffer their pins
 # (a dont_touch load stops it with RSZ-3006); the figures script checks
 # that they keep their cells and nets.
-set_dont_touch [get_cells {gate_awake.front gate_awake.wake gate_awake.spacer gate_awake.window gate_awake.gate}]
+set_dont_touch [get_cells {gate_awake.front gate_awake.wake gate_awake.spacer gate_awake.window gate_awake.gate
+  gate_awake.settle}]

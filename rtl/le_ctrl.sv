@@ -63,7 +63,8 @@ module le_ctrl (
 
   // In sleep only gate_awake sees CLK, through one AND whose output stands still; gate_busy
   // hangs on its output.
-  le_ctrl_sleep_gate gate_awake (.clk(clk), .enable(run), .gated(clock_awake));
+  le_ctrl_sleep_gate gate_awake (
+      .clk(clk), .enable(run), .reset_n(reset_n), .gated(clock_awake));
   le_ctrl_clock_gate gate_busy (.clk(clock_awake), .enable(busy), .gated(clock_busy));
 
   // Sleep is the reset of the wake state; its release is synchronised by awake.
@@ -138,27 +139,35 @@ endmodule
 // while `early` and its delayed copy `late` are both low, and the output is the held enable
 // ANDed with `late`, so the held enable settles before the output can rise (as in a
 // two-phase clock). A NOR of CLK as the latch's gate, without the delay, let an EN edge up
-// to 80 ps before CLK's rise make a runt of 0.4 V (ff_hot).
+// to 80 ps before CLK's rise make a runt of 0.4 V (ff_hot). In sleep `early` stands still, so
+// on a wake it shows CLK's phase only after `wake` and `front` have switched: the window waits
+// for idle through a delay cell, else an EN rise in CLK's high phase opened the latch for that
+// time and cut a runt from the rest of the high phase. The reset clears the held enable,
+// which would otherwise stay unknown in zero-delay simulation until the first wake; a pulse
+// that it cuts short reaches only flip-flops held in the same reset.
 module le_ctrl_sleep_gate (
     input  logic clk,
     input  logic enable,
+    input  logic reset_n,
     output logic gated
 );
   logic enable_held;
 `ifdef SYNTHESIS
-  logic idle, active, early, late, open;
+  logic idle, idle_late, active, early, late, open;
   sg13g2_nor2_1 rest (.Y(idle), .A(enable), .B(enable_held));
   sg13g2_inv_1 wake (.Y(active), .A(idle));
   sg13g2_and2_1 front (.X(early), .A(active), .B(clk));      // CLK on the ground-side NMOS
   sg13g2_dlygate4sd1_1 spacer (.X(late), .A(early));          // covers the latch's closing
-  sg13g2_nor3_1 window (.Y(open), .A(early), .B(late), .C(idle));
-  sg13g2_dlhq_1 hold (.Q(enable_held), .D(enable), .GATE(open));
+  sg13g2_dlygate4sd3_1 settle (.X(idle_late), .A(idle));      // early valid before the latch opens
+  sg13g2_nor3_1 window (.Y(open), .A(early), .B(late), .C(idle_late));
+  sg13g2_dlhrq_1 hold (.Q(enable_held), .D(enable), .GATE(open), .RESET_B(reset_n));
   sg13g2_and2_1 gate (.X(gated), .A(enable_held), .B(late));
 `else
   // The same function: the latch's extra shut state changes nothing, since it holds the
   // enable, and the delay moves both edges alike
   always_latch
-    if (!clk) enable_held = enable;
+    if (!reset_n) enable_held = 1'b0;
+    else if (!clk) enable_held = enable;
   assign gated = clk & enable_held;
 `endif
 endmodule

@@ -1,12 +1,15 @@
 `timescale 1ns/1ps
 // A reference model of the controller's behaviour (what the pins must do, with the latencies
-// it allows) runs beside le_ctrl; checkers compare them on every change.
+// it allows) runs beside le_ctrl; checkers compare them on every change. Built with ROUTED,
+// the same bench runs the flow's routed netlist on the kit's cell models (zero delay).
 module le_ctrl_tb;
 
   localparam int ReconnectCycles = 60;
-  localparam int ReconnectLatest = 64;   // timer plus wake synchroniser and one spare
-  localparam int OverlapLongest = 5;     // clock edges with both switches on
+  localparam int ReconnectEdges = ReconnectCycles + 2;  // timer plus wake synchroniser
+  localparam int OverlapCycles = 4;      // clock edges with both switches on
   localparam int SettleEdges = 12;       // synchroniser, make and break
+  localparam int LinkEdges = 3;          // BIAS_OK synchroniser and the link
+  localparam realtime PulseShortest = 9.9;  // half of CLK's 50 MHz period, less 0.1 ns
 
   logic clk = 1'b0, rst_n = 1'b1, en = 1'b0, sel = 1'b0, bias_ok = 1'b0;
   logic run, track, s200, s50, msel, ready;
@@ -45,37 +48,53 @@ module le_ctrl_tb;
   // Reference model: the setting the bank must settle at, and whether the next wake is cold
   bit model_cold = 1'b1;       // a reset since the last clocked wake
   bit model_setting = 1'b0;    // last setting settled while awake
+  bit sel_race = 1'b0;         // SEL moves at EN's rise: either kind of wake is right
   int awake_edges = 0;         // clock edges since the wake
   int sel_edges = 0;           // awake clock edges since sel last moved
+  int track_edges = 0;         // awake clock edges since track rose
+  int both_edges = 0;          // awake clock edges with both switches on
   bit wake_is_cold;
 
   always @(negedge rst_n) model_cold = 1'b1;
+  always @(sel) sel_edges = 0;
 
+  // Edges are counted before the flip-flops take them, so a change at edge N sees N
   always @(posedge clk) begin
     if (run) begin
       awake_edges++;
       sel_edges++;
+      if (track) track_edges++;
+      if (s200 & s50) begin
+        both_edges++;
+        if (both_edges > OverlapCycles) fail("both switches on too long");
+      end
       if (awake_edges >= 3) model_cold = 1'b0;
       if (sel_edges >= SettleEdges) model_setting = sel;
+      if (!track && !sel_race && awake_edges > ReconnectEdges) fail("timer did not reclose S1");
     end
   end
-  always @(sel) sel_edges = 0;
 
   // Wake: cold closes the hold switch with run, warm waits for the timer or BIAS_OK
   always @(posedge run) begin
     awake_edges = 0;
     wake_is_cold = model_cold | (sel != model_setting);
     #0.05;
-    if (wake_is_cold && track !== 1'b1) fail("cold wake without track");
-    if (!wake_is_cold && track !== bias_ok) fail("warm wake with track before the timer");
+    if (sel_race) begin
+      if (track !== (wake_is_cold | bias_ok) && track !== bias_ok) fail("track unknown");
+    end else begin
+      if (wake_is_cold && track !== 1'b1) fail("cold wake without track");
+      if (!wake_is_cold && track !== bias_ok) fail("warm wake with track before the timer");
+    end
   end
   always @(posedge track) begin
-    if (!wake_is_cold && !bias_ok && awake_edges < ReconnectCycles)
-      fail($sformatf("track after %0d clock edges only", awake_edges));
+    track_edges = 0;
+    if (!wake_is_cold && !bias_ok && !sel_race && awake_edges != ReconnectEdges)
+      fail($sformatf("timer reclosed S1 at clock edge %0d, not %0d", awake_edges,
+                     ReconnectEdges));
   end
-  always @(posedge clk) begin
-    if (run && !track && awake_edges > ReconnectLatest) fail("timer did not reclose S1");
-  end
+  // Once linked, S1 stays closed until sleep or reset, whatever BIAS_OK does
+  always @(negedge track)
+    if (run && track_edges >= LinkEdges) fail("S1 opened while awake");
   always @(negedge run) awake_edges = 0;
 
   // Pins that follow the others at once
@@ -88,29 +107,47 @@ module le_ctrl_tb;
     if (rst_n && !(s200 & s50) && msel !== s50) fail("msel differs from the bank");
   end
 
-  // Make before break: msel moves at the make, overlap bounded
-  int both_edges = 0;
+  // Make before break: msel moves at the make, both switches on for the whole overlap
+  wire both = s200 & s50;
   always @(msel) begin
     #0.05;
     if (rst_n && !(s200 & s50)) fail("msel moved outside a make");
   end
-  always @(posedge clk) begin
-    if (s200 & s50 & run) begin
-      both_edges++;
-      if (both_edges == OverlapLongest + 1) fail("both switches on too long");
-    end else both_edges = 0;
+  always @(posedge both) both_edges = 0;
+  always @(negedge both)
+    if (rst_n && both_edges < OverlapCycles)
+      fail($sformatf("both switches on for %0d clock edges only", both_edges));
+
+  // Gated clocks: no high or low phase shorter than CLK's; a pulse cut by the reset reaches
+  // only flip-flops held in it
+  realtime awake_moved = -1.0, busy_moved = -1.0;
+  always @(dut.clock_awake) begin
+    if (rst_n && awake_moved >= 0 && $realtime - awake_moved < PulseShortest)
+      fail($sformatf("clock_awake pulse of %.2f ns", $realtime - awake_moved));
+    awake_moved = $realtime;
+  end
+  always @(dut.clock_busy) begin
+    if (rst_n && busy_moved >= 0 && $realtime - busy_moved < PulseShortest)
+      fail($sformatf("clock_busy pulse of %.2f ns", $realtime - busy_moved));
+    busy_moved = $realtime;
   end
 
   // Clock gating: no gated clock edge and no flop change in sleep
   int sleep_edges = 0, sleep_toggles = 0, busy_edges = 0, busy_before;
   realtime sleep_since = 0;
   always @(negedge run) sleep_since = $realtime;
-  wire #0.01 run_late = run;  // an edge at the very moment of sleep still belongs to the wake
+  // an edge from CLK at the very moment of sleep still belongs to the wake (the routed gate
+  // delays it by its delay cell)
+  wire #0.5 run_late = run;
   always @(posedge dut.clock_awake or posedge dut.clock_busy)
     if (!run && !run_late) sleep_edges++;
   always @(posedge dut.clock_busy) busy_edges++;
-  wire [16:0] flops = {dut.awake_meta, dut.awake, dut.sel_meta, dut.sel_sync, dut.bias_meta,
+`ifdef ROUTED
+  `include "routed_flops.svh"
+`else
+  wire [15:0] flops = {dut.awake_meta, dut.awake, dut.sel_meta, dut.sel_sync, dut.bias_meta,
                        dut.bias_sync, dut.cold, dut.linked, dut.reconnect, dut.overlap};
+`endif
   wire [2:0] bank = {dut.s200, dut.s50, dut.msel};
   always @(flops, bank) if (!run && rst_n && $realtime > sleep_since) sleep_toggles++;
 
@@ -129,6 +166,33 @@ module le_ctrl_tb;
     #(t);
   endtask
 
+  // EN rises a given time after a CLK rise (at once with CLK stopped), clear of its edges
+  task automatic wake(input realtime after_rise = 5.0);
+    if (clock_on) begin
+      @(posedge clk);
+      #(after_rise);
+    end
+    en = 1'b1;
+  endtask
+
+  // EN pulses of 0.2 to 30 ns, in CLK's high phase and in its low phase
+  realtime glitches[5] = '{0.2, 1.0, 3.0, 10.0, 30.0};
+  task automatic en_glitches(input logic level);
+    foreach (glitches[i])
+      for (realtime after_rise = 2.0; after_rise < 20.0; after_rise += 10.0) begin
+        @(posedge clk);
+        #(after_rise);
+        en = level;
+        #(glitches[i]);
+        en = ~level;
+        if (level) cycles(5);
+        else begin
+          cycles(ReconnectEdges + 4);
+          expect_settled($sformatf("after an EN glitch of %.1f ns", glitches[i]));
+        end
+      end
+  endtask
+
   initial begin
     $timeformat(-9, 2, " ns", 0);
     // Reset asleep, clock running
@@ -138,23 +202,33 @@ module le_ctrl_tb;
     if ({run, track, s200, s50, msel, ready} !== 6'b001000) fail("state after reset");
 
     // Cold wake after reset
-    en = 1'b1;
+    wake();
     cycles(20);
     expect_settled("after the cold wake");
 
     // Sleep and warm wake with the clock running: the timer wins
     sleep_for(2000);
     bias_delay = 1500.0;
-    en = 1'b1;
+    wake();
     cycles(70);
     if (!track) fail("timer wake");
     expect_settled("after the timer wake");
 
+    // Warm wake, EN in CLK's low phase; BIAS_OK first, then lost after the link
+    sleep_for(1000);
+    bias_delay = 300.0;
+    wake(15.0);
+    #500;
+    if (!track) fail("BIAS_OK wake");
+    bias_ok = 1'b0;
+    cycles(10);
+    expect_settled("with BIAS_OK lost after the link");
+    bias_delay = 1300.0;
+
     // Warm wake with CLK stopped: BIAS_OK recloses S1
     sleep_for(1000);
     clock_on = 1'b0;
-    bias_delay = 1300.0;
-    #500 en = 1'b1;
+    #500 wake();
     #1000;
     if (track) fail("track before BIAS_OK with CLK stopped");
     #400;
@@ -166,7 +240,7 @@ module le_ctrl_tb;
     // Setting changed in sleep: cold wake, then make before break to 50 Ohm
     sleep_for(500);
     sel = 1'b1;
-    #500 en = 1'b1;
+    #500 wake();
     cycles(SettleEdges);
     expect_settled("at 50 Ohm after a cold wake");
 
@@ -191,18 +265,52 @@ module le_ctrl_tb;
     sleep_for(300);
     sel = 1'b0;
     #300 sel = 1'b1;
-    #300 en = 1'b1;
+    #300 wake();
     cycles(70);
     expect_settled("after a warm wake at 50 Ohm");
+
+    // EN glitches: high ones in sleep, low ones awake
+    sleep_for(500);
+    en_glitches(1'b1);
+    wake();
+    cycles(70);
+    expect_settled("after EN glitches in sleep");
+    en_glitches(1'b0);
+
+    // SEL at the edges of its window around EN's rise (10 ns before: cold; after: warm, then
+    // a change awake), and at EN's rise itself, where either wake is right
+    sleep_for(300);
+    @(posedge clk);
+    #5 sel = ~sel;
+    #10 en = 1'b1;
+    cycles(SettleEdges);
+    expect_settled("with SEL 10 ns before EN");
+    sleep_for(300);
+    @(posedge clk);
+    #5 en = 1'b1;
+    #10 sel = ~sel;
+    cycles(ReconnectEdges + 4);
+    expect_settled("with SEL 10 ns after EN");
+    for (realtime after_rise = 5.0; after_rise < 20.0; after_rise += 10.0) begin
+      sleep_for(300);
+      @(posedge clk);
+      #(after_rise);
+      sel_race = 1'b1;
+      en = 1'b1;
+      sel = ~sel;
+      cycles(ReconnectEdges + SettleEdges);
+      sel_race = 1'b0;
+      expect_settled("with SEL moving at EN's rise");
+    end
 
     // Setting changed in sleep, CLK stopped: cold wake, bank moves when the clock returns
     sleep_for(500);
     clock_on = 1'b0;
-    sel = 1'b0;
-    #500 en = 1'b1;
+    sel = ~sel;
+    #500 wake();
     #1000;
     if (ready) fail("ready before the bank moved");
-    if (!(s50 && !s200)) fail("bank moved without a clock");
+    if (!(s50 == !sel && s200 == sel)) fail("bank moved without a clock");
     clock_on = 1'b1;
     cycles(SettleEdges);
     expect_settled("after the clock returned");
@@ -211,7 +319,7 @@ module le_ctrl_tb;
     sleep_for(1000);
     period = 100.0;
     bias_delay = 1200.0;
-    #200 en = 1'b1;
+    #200 wake();
     #1250;
     if (!track) fail("BIAS_OK wake at 10 MHz");
     cycles(SettleEdges);
@@ -226,6 +334,31 @@ module le_ctrl_tb;
     #50 rst_n = 1'b1;
     cycles(SettleEdges);
     expect_settled("after reset released awake");
+
+    // Reset in the middle of the overlap (a change to 200 Ohm) and of the reconnect count
+    sel = 1'b0;
+    cycles(4);
+    if (!(s200 & s50)) fail("no overlap to reset in");
+    #3 rst_n = 1'b0;
+    #50;
+    if (run || track || ready || !s200 || s50 || msel) fail("reset in the overlap");
+    sel = 1'b1;
+    #50 rst_n = 1'b1;
+    cycles(SettleEdges);
+    expect_settled("after a reset in the overlap");
+    cycles(10);
+    sleep_for(500);
+    bias_delay = 3000.0;
+    wake();
+    cycles(30);
+    if (track) fail("no reconnect count to reset in");
+    #3 rst_n = 1'b0;
+    #50 rst_n = 1'b1;
+    #0.1;
+    if (!track) fail("cold wake after a reset in the count");
+    cycles(SettleEdges);
+    expect_settled("after a reset in the count");
+    bias_delay = 1300.0;
     #100;
 
     sleep_for(2000);
