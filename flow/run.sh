@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# le_ctrl through the stock OpenROAD flow, then its figures at the slow and fast corners
+# le_ctrl through the stock OpenROAD flow, its figures at the slow and fast corners, then the
+# controller's bench on the routed netlist
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$(pwd)
@@ -51,3 +52,6 @@ print(f"setup_slack_ns = {min(figures['setup_slack_ns']):.3f}")
 print(f"hold_slack_ns = {min(figures['hold_slack_ns']):.3f}")
 print(f"unconstrained = {int(max(figures['unconstrained']))}")
 EOF
+
+# the self-checking bench and the reset test on 6_final.v (routed_failures, routed_reset_unknowns)
+make -s -C "$root" logic-routed
