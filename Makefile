@@ -73,7 +73,7 @@ $(BUILD)/xschem/%.spice: design/xschem/%.sch
 	rm -f $(BUILD)/xschem/$*.raw.spice
 	grep -q '^\.subckt $* ' $@
 
-rtl: $(BUILD)/rtl/le_ctrl.vvp $(BUILD)/rtl/le_ctrl_gates.spice
+rtl: $(BUILD)/rtl/le_ctrl.vvp $(BUILD)/rtl/le_ctrl_gates.spice $(BUILD)/rtl/le_ctrl_routed.spice
 
 # the co-simulation image; the gate netlist on the kit's cells for the sleep bench
 $(BUILD)/rtl/le_ctrl.vvp: rtl/le_ctrl.sv
@@ -84,6 +84,14 @@ $(BUILD)/rtl/le_ctrl_gates.spice: rtl/le_ctrl.sv rtl/synth.tcl rtl/gates_to_spic
 	@mkdir -p $(BUILD)/rtl
 	TMPDIR=/tmp yosys -q -c rtl/synth.tcl > $(BUILD)/rtl/synth.log
 	$(PYTHON) rtl/gates_to_spice.py $(BUILD)/rtl/le_ctrl_gates.json $@
+
+# the routed netlist for the sleep bench: the flow (about a minute), read back onto the cells
+$(BUILD)/rtl/le_ctrl_routed.spice: rtl/le_ctrl.sv rtl/routed.tcl rtl/gates_to_spice.py flow/run.sh \
+		flow/config.mk flow/le_ctrl.sdc flow/keep.tcl flow/tracks.tcl flow/fastroute.tcl flow/post_cts.tcl
+	@mkdir -p $(BUILD)/rtl
+	bash flow/run.sh > $(BUILD)/rtl/flow_figures.log
+	TMPDIR=/tmp yosys -q -c rtl/routed.tcl > $(BUILD)/rtl/routed.log
+	$(PYTHON) rtl/gates_to_spice.py --routed $(BUILD)/rtl/le_ctrl_routed.json $@
 
 # the controller's self-checking bench and its reset test, in Icarus
 logic: $(BUILD)/rtl/le_ctrl_tb.vvp $(BUILD)/rtl/le_ctrl_reset_tb.vvp

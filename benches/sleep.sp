@@ -1,21 +1,21 @@
-LucidEcho sleep: supply current in sleep with CLK at 50 MHz, entered from the awake state
-* lucidecho with the controller's gate-level netlist on the kit's standard cells, 200 Ohm
-* setting. RST_N rises at 0.605 us with EN high: a cold wake, with CLK stopped, so the hold
-* switch closes at once and the amplifier runs on its own bias loop. EN falls at 14.515 us,
-* CLK runs at 50 MHz from 14.52 us, and the VDD current is averaged over 15 to 16 us, 50
-* cycles of CLK, where it returns through the amplifier's ground. The VDDS pin and the
-* source carry no supply current. Printed too, as information: |pin - OUT| over the 0.5 us
-* before the sleep (the off-chip capacitors are not brought to rest here).
-*
-* The 50 Ohm setting is not run: its setting change needs clocked cycles while awake, and
-* the gate-level controller's first clocked cycles after a wake stopped every transient
-* ('timestep too small'), at tt and ff_hot, with or without the analog settled.
+LucidEcho sleep: supply current in sleep with CLK at 50 MHz, each setting entered from the awake state
+* lucidecho with the controller as routed by the flow (its final netlist on the kit's standard
+* cells), run twice: SEL low (200 Ohm), then SEL high (50 Ohm). RST_N rises at 0.605 us with
+* EN high: a cold wake, so the hold switch closes at once. CLK runs 10 cycles from 1 us, enough
+* for the wake synchroniser and, at 50 Ohm, the make before break (2 + 1 + 4 edges), then
+* stops while the amplifier settles on its own bias loop. EN falls at 8.515 us, CLK runs at
+* 50 MHz from 8.52 us, and the VDD current is averaged over 9 to 10 us, 50 cycles of CLK,
+* where it returns through the amplifier's ground. sleep_ua is the larger of sleep_200_ua and
+* sleep_50_ua. The VDDS pin and the source carry no supply current. Printed too, as
+* information: |pin - OUT| over the 0.5 us before each sleep (the off-chip capacitors are not
+* brought to rest here). A run whose bank is not in its setting before the sleep fails.
 .include ../design/spice/le_analog.sp
 .include ../design/spice/lucidecho.sp
-.include ../build/rtl/le_ctrl_gates.spice
+.include ../build/rtl/le_ctrl_routed.spice
 .include fixture.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+.param sel_level=0
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vsource src 0 dc 0
@@ -23,31 +23,72 @@ vreturn return 0 dc {0.21*vdd}
 xfixture src drv pin out vdds vdd vss return vss le_fixture_core rs=200
 xdut pin out vdd vss vdds en sel clk rst_n ready lucidecho
 
-vclock clk_src 0 pulse(0 {vdd} 14.52u 1n 1n 9n 20n)
+* the awake burst of 10 cycles, then the sleep's clock, in series
+vburst clk_burst 0 pulse(0 {vdd} 1u 1n 1n 9n 20n 10)
+vclock clk_src clk_burst pulse(0 {vdd} 8.52u 1n 1n 9n 20n)
 rclock clk_src clk 50
 vreset rst_src 0 pwl(0 0 0.605u 0 0.606u {vdd})
 rreset rst_src rst_n 50
-venable en_src 0 pwl(0 {vdd} 14.515u {vdd} 14.516u 0)
+venable en_src 0 pwl(0 {vdd} 8.515u {vdd} 8.516u 0)
 renable en_src en 50
-vselect sel_src 0 0
+vselect sel_src 0 {sel_level*vdd}
 rselect sel_src sel 50
 
 * 10 GOhm from each node to ground lets the gate-level operating point converge; it draws
-* from VDD too, so the sleep current is read where it returns, through vground
-.option rshunt=1e10 reltol=1e-3
+* from VDD too, so the sleep current is read where it returns, through vground. The relative
+* tolerance stays at the sign-off's 1e-4: at 1e-3 the routed controller's first clocked edges
+* awake stopped the transient ('timestep too small'), and it ran at 1e-4.
+.option rshunt=1e10
 
 .control
-save i(vground) v(pin) v(out)
-tran 0.1n 16u 0 10n
-if time[length(time) - 1] < 15.99u
-  echo "sleep: the transient ended early"
-  quit 1
+save i(vground) v(pin) v(out) v(vdd) v(xdut.s50)
+foreach setting 200 50
+  if $setting = 50
+    alterparam sel_level = 1
+    reset
+  end
+  tran 0.1n 10u 0 10n
+  if time[length(time) - 1] < 9.99u
+    echo "sleep: the $setting Ohm transient ended early"
+    quit 1
+  end
+  * a failed meas would keep the last value: each starts from a mark
+  let ground_avg = 1e30
+  let s50_avg = 1e30
+  let pin_avg = 1e30
+  let out_avg = 1e30
+  meas tran ground_avg avg i(vground) from=9u to=10u
+  meas tran pin_avg avg v(pin) from=8u to=8.5u
+  meas tran out_avg avg v(out) from=8u to=8.5u
+  meas tran s50_avg avg v(xdut.s50) from=8u to=8.5u
+  let unread = (ground_avg gt 1e29) + (s50_avg gt 1e29) + (pin_avg gt 1e29) + (out_avg gt 1e29)
+  if unread > 0
+    echo "sleep: no average in the $setting Ohm run"
+    quit 1
+  end
+  * each run must sleep from its own setting: S50 high at 50 Ohm only
+  let in_setting = 0
+  let s50_high = s50_avg gt 0.9*vdd[0]
+  let s50_low = s50_avg lt 0.1*vdd[0]
+  if $setting = 50
+    let in_setting = s50_high
+  else
+    let in_setting = s50_low
+  end
+  if in_setting = 0
+    echo "sleep: the bank was not in the $setting Ohm setting before the sleep"
+    quit 1
+  end
+  let sleep_ua = 1e6*ground_avg
+  let q_mv = 1000*abs(pin_avg - out_avg)
+  echo "sleep_{$setting}_ua = $&sleep_ua"
+  echo "q_sleep_{$setting}_mv = $&q_mv"
+  set sleep_$setting = "$&sleep_ua"
 end
-meas tran ground_avg avg i(vground) from=15u to=16u
-meas tran pin_avg avg v(pin) from=14u to=14.5u
-meas tran out_avg avg v(out) from=14u to=14.5u
-let sleep_ua = 1e6*ground_avg
-let q_sleep_mv = 1000*abs(pin_avg - out_avg)
-print sleep_ua q_sleep_mv
+let sleep_ua = $sleep_200
+if $sleep_50 > sleep_ua
+  let sleep_ua = $sleep_50
+end
+echo "sleep_ua = $&sleep_ua"
 .endc
 .end

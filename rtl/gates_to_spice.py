@@ -3,7 +3,8 @@
 
 Pins of each cell are taken in the order of the kit's SPICE subcircuit. Constants come from
 tie cells, and each output leaves through a sg13g2_buf_1 so that its level and edges are the
-cell library's at the corner's supply.
+cell library's at the corner's supply; a routed netlist (--routed) has its own output
+drivers and is written as it is.
 """
 
 import argparse
@@ -38,10 +39,12 @@ def read_cell_pins(path):
 
 
 def spice_name(text):
-    return re.sub(r"[^A-Za-z0-9_]", "_", text).strip("_")
+    name = re.sub(r"[^A-Za-z0-9_]", "_", text).strip("_")
+    # a bare number such as Yosys's _0_ would be SPICE's ground
+    return f"n_{name}" if name[:1].isdigit() else name
 
 
-def convert(netlist, cell_pins, top):
+def convert(netlist, cell_pins, top, routed=False):
     module = netlist["modules"][top]
     ports = module["ports"]
     missing = [p for p in PORTS if p not in ports]
@@ -55,7 +58,7 @@ def convert(netlist, cell_pins, top):
         if len(bits) != 1:
             sys.exit(f"gates_to_spice: port {port} is not one bit")
         bit = bits[0]
-        if ports[port]["direction"] == "input":
+        if ports[port]["direction"] == "input" or routed:
             net[bit] = port.upper()
         elif bit not in net:
             net[bit] = f"{port}_logic"
@@ -102,7 +105,7 @@ def convert(netlist, cell_pins, top):
         lines.append(f"X{label} {' '.join(order)} {kind}")
 
     for port in PORTS:
-        if ports[port]["direction"] != "output":
+        if ports[port]["direction"] != "output" or routed:
             continue
         inner = node(ports[port]["bits"][0])
         pins = {"A": inner, "X": port.upper()}
@@ -116,6 +119,7 @@ def main():
     parser.add_argument("netlist", help="Yosys write_json output")
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--top", default="le_ctrl")
+    parser.add_argument("--routed", action="store_true", help="no output buffers added")
     parser.add_argument(
         "--cells",
         default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -126,7 +130,7 @@ def main():
     with open(args.netlist) as source:
         netlist = json.load(source)
     cell_pins = read_cell_pins(args.cells)
-    lines = convert(netlist, cell_pins, args.top)
+    lines = convert(netlist, cell_pins, args.top, args.routed)
     pins = " ".join(p.upper() for p in PORTS) + " " + " ".join(SUPPLIES)
     with open(args.output, "w") as out:
         out.write(f"* {args.top} on the kit's standard cells, written by rtl/gates_to_spice.py "

@@ -58,3 +58,42 @@ buffer in place of the delay cell was too short (a 0.23 V pulse).
 ## Icarus $isunknown
 Cause: Icarus 13 returned 1 from `$isunknown` on the concatenation of the outputs while each
 printed 0 or 1. Fix: the reset test compares the reduction XOR with `1'bx`.
+
+## Slips that the bench passed
+Cause: the bench bounded the overlap from above only, saw the gated clocks only as edge
+counts, accepted the reconnect anywhere from 60 to 64 clock edges, and never let BIAS_OK
+fall once high, so four slips each gave 0 failures: OverlapCycles 4 to 1, both clock gates
+a plain AND, ReconnectCycles 60 to 62, and bias_sync taken out of the link.
+Fix: the overlap must last exactly four awake clock edges; every high and low phase of both
+gated clocks must last at least 9.9 ns (half of CLK's 50 MHz period, less 0.1 ns), except a
+pulse cut by RST_N, which reaches only flip-flops held in it; the timer must reclose S1 at
+awake clock edge 62 exactly (60 cycles and the two-stage wake synchroniser); S1, once closed
+for three awake clock edges, must stay closed until sleep or reset whatever BIAS_OK does (one
+wake drops BIAS_OK after the link). EN wakes come through a task that places them a set time
+after a CLK rise, so the edge count has no race. New cases: EN pulses of 0.2, 1, 3, 10 and
+30 ns in CLK's high and low phases, high in sleep and low awake; reset in the middle of the
+overlap and of the reconnect count; SEL 10 ns before and after EN's rise, and at EN's rise
+itself (either kind of wake accepted, the bank must settle). The four slips now give 4, 117,
+42 and 2 failures; two are planted faults (overlap_one_cycle, link_without_bias).
+
+## Sleep gate's latch unknown in zero-delay simulation
+Cause: the held enable of le_ctrl_sleep_gate had no reset; in a zero-delay gate-level run it
+stays unknown until the first wake (NOR `rest` and the window read it), so the routed netlist
+counted 20 gated clock edges in sleep before the first wake. In silicon it clears itself at
+the first low phase of CLK, or at once with CLK stopped.
+Fix (in the design): the latch is sg13g2_dlhrq_1 with RESET_B on RST_N, so the held enable is
+low in reset, as the power path is; a gated pulse that the reset cuts short reaches only
+flip-flops held in the same reset.
+
+## Runt on a wake in CLK's high phase
+Cause: found by the routed netlist under the bench's pulse-width check. In sleep `early`
+stands still (its AND is held by `active` low), so the window saw `idle` fall before `early`
+could show that CLK was high: the latch opened for the time of `wake` and `front`, took the
+enable, and the gated clock rose in the middle of CLK's high phase (5 ns pulses with EN 5 ns
+after CLK's rise; 38 failures on the routed netlist, runts and the reconnect one edge early
+that they caused). In silicon the opening is 60 to 100 ps, enough to cut a runt from the rest
+of the high phase.
+Fix: the window takes `idle` through an sg13g2_dlygate4sd3_1 (`settle`, 0.24 ns at the fast
+corner's lightest load against some 50 ps for `wake` and `front`), so `early` is valid before
+the latch can open. The routed bench gives its delay cells their fast-corner delays, the other
+cells switching in zero time.
