@@ -29,3 +29,18 @@ open supply pin.
 Cause: `set_max_delay` and `set_false_path -hold` on the asynchronous inputs left the latch
 behind EN as an unclocked pin and its D as an unconstrained endpoint in `check_setup`.
 Fix: a clock RUN on the latch's enable pin, with bounded crossings to and from CLK.
+
+## The routed netlist under the controller's bench
+Built: the flow script ends with `make logic-routed`, which runs the self-checking bench and
+the reset test on 6_final.v with the kit's cell models (routed_failures,
+routed_reset_unknowns). Icarus refuses the models' specify blocks (edge paths with ifnone), so
+the build strips them and wires each timing check's delayed input to the input itself; the
+delay cells keep their fast-corner delay (0.08, 0.12, 0.24 ns), every other cell is zero
+delay, and the bench reads the flip-flops through rtl/routed_flops.py, which finds their
+outputs in the routed netlist (19 or it fails).
+Seen: the first run gave 20 gated clock edges in sleep before the first reset (the sleep
+gate's latch unknown) and, with that fixed, 38 failures from 5 ns runts at wakes in CLK's high
+phase (le_ctrl design failures, "Runt on a wake in CLK's high phase"). With the latch reset
+and the `settle` delay cell both are gone: routed_failures = 0, routed_reset_unknowns = 0.
+The new cell `gate_awake.settle` is kept like the other five (dont_touch), and the figures
+script checks its cell and its nets `idle` and `idle_late`.
