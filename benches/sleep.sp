@@ -1,10 +1,10 @@
 LucidEcho sleep: supply current in sleep with CLK at 50 MHz, each setting entered from the awake state
 * lucidecho with the controller as routed by the flow (its final netlist on the kit's standard
 * cells), run twice: SEL low (200 Ohm), then SEL high (50 Ohm). RST_N rises at 0.605 us with
-* EN high: a cold wake, so the hold switch closes at once. CLK runs 10 cycles from 1 us, enough
+* EN high: a cold wake, so the hold switch closes at once. CLK runs 12 cycles from 1 us, enough
 * for the wake synchroniser and, at 50 Ohm, the make before break (2 + 1 + 4 edges), then
-* stops while the amplifier settles on its own bias loop. EN falls at 8.515 us, CLK runs at
-* 50 MHz from 8.52 us, and the VDD current is averaged over 9 to 10 us, 50 cycles of CLK,
+* stops while the amplifier settles on its own bias loop. EN falls at 14.515 us, CLK runs at
+* 50 MHz from 14.52 us, and the VDD current is averaged over 15 to 16 us, 50 cycles of CLK,
 * where it returns through the amplifier's ground. sleep_ua is the larger of sleep_200_ua and
 * sleep_50_ua. The VDDS pin and the source carry no supply current. Printed too, as
 * information: |pin - OUT| over the 0.5 us before each sleep (the off-chip capacitors are not
@@ -23,13 +23,13 @@ vreturn return 0 dc {0.21*vdd}
 xfixture src drv pin out vdds vdd vss return vss le_fixture_core rs=200
 xdut pin out vdd vss vdds en sel clk rst_n ready lucidecho
 
-* the awake burst of 10 cycles, then the sleep's clock, in series
-vburst clk_burst 0 pulse(0 {vdd} 1u 1n 1n 9n 20n 10)
-vclock clk_src clk_burst pulse(0 {vdd} 8.52u 1n 1n 9n 20n)
+* the awake burst of 12 cycles, then the sleep's clock, in series
+vburst clk_burst 0 pulse(0 {vdd} 1u 1n 1n 9n 20n 12)
+vclock clk_src clk_burst pulse(0 {vdd} 14.52u 1n 1n 9n 20n)
 rclock clk_src clk 50
 vreset rst_src 0 pwl(0 0 0.605u 0 0.606u {vdd})
 rreset rst_src rst_n 50
-venable en_src 0 pwl(0 {vdd} 8.515u {vdd} 8.516u 0)
+venable en_src 0 pwl(0 {vdd} 14.515u {vdd} 14.516u 0)
 renable en_src en 50
 vselect sel_src 0 {sel_level*vdd}
 rselect sel_src sel 50
@@ -47,8 +47,8 @@ foreach setting 200 50
     alterparam sel_level = 1
     reset
   end
-  tran 0.1n 10u 0 10n
-  if time[length(time) - 1] < 9.99u
+  tran 0.1n 16u 0 10n
+  if time[length(time) - 1] < 15.99u
     echo "sleep: the $setting Ohm transient ended early"
     quit 1
   end
@@ -57,10 +57,10 @@ foreach setting 200 50
   let s50_avg = 1e30
   let pin_avg = 1e30
   let out_avg = 1e30
-  meas tran ground_avg avg i(vground) from=9u to=10u
-  meas tran pin_avg avg v(pin) from=8u to=8.5u
-  meas tran out_avg avg v(out) from=8u to=8.5u
-  meas tran s50_avg avg v(xdut.s50) from=8u to=8.5u
+  meas tran ground_avg avg i(vground) from=15u to=16u
+  meas tran pin_avg avg v(pin) from=14u to=14.5u
+  meas tran out_avg avg v(out) from=14u to=14.5u
+  meas tran s50_avg avg v(xdut.s50) from=14u to=14.5u
   let unread = (ground_avg gt 1e29) + (s50_avg gt 1e29) + (pin_avg gt 1e29) + (out_avg gt 1e29)
   if unread > 0
     echo "sleep: no average in the $setting Ohm run"
