@@ -166,12 +166,12 @@ test: all
 signoff: all
 	signoff run signoff/lucidecho.toml
 
-# the corner crossings, once outside CI: two runs at a time, the sleep bench last
+# the corner crossings, once outside CI: four runs at a time, the sleep bench last
 crossings: all
 	rm -rf $(BUILD)/crossings
 	mkdir -p $(BUILD)/crossings
 	for phase in first last; do \
-		$(PYTHON) sweeps/crossings.py --runs $$phase | xargs -P 2 -L 1 sh -c \
+		$(PYTHON) sweeps/crossings.py --runs $$phase | xargs -P 4 -L 1 sh -c \
 			'out=$(BUILD)/crossings/$$0_$$1; start=$$(date +%s); \
 			signoff sim sweeps/crossings.toml $$0 --corner $$1 --samples 0 --out $$out > $$out.log 2>&1; \
 			echo "exit = $$? start = $$start end = $$(date +%s)" >> $$out.log; \

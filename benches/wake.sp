@@ -3,7 +3,7 @@ LucidEcho wake: enable edge to gain within 0.5 dB of the gain before a 50 us sle
 * 200 Ohm with CLK at 50 MHz (a) and stopped (b), 50 Ohm with CLK at 50 MHz (c) and stopped (d);
 * the clocked units see CLK at the sleep's entry and from 5 us before the wake.
 * A 10 mV tone at the source (5 mV at the pin); meas.wake reads each unit's wake.
-.param tone=10m t_sleep=20u t_wake=70u t_end=80u t_clock=15u t_change=40u
+.param tone=10m t_tone=14u t_sleep=20u t_wake=70u t_end=80u t_clock=15u t_change=40u
 .param rs_before_a=200 rs_after_a=200 sel_before_a=0 sel_after_a=0 clk_a=1 clk_period_a=20n
 .param rs_before_b=200 rs_after_b=200 sel_before_b=0 sel_after_b=0 clk_b=0 clk_period_b=20n
 .param rs_before_c=50 rs_after_c=50 sel_before_c=1 sel_after_c=1 clk_c=1 clk_period_c=20n

@@ -25,7 +25,7 @@ sys.path.insert(0, str(ROOT))
 from meas.nf import noise_factor  # noqa: E402
 from meas.raw import MeasError, read  # noqa: E402
 from meas.s11 import s11_curve  # noqa: E402
-from meas.wake import edges  # noqa: E402
+from meas.wake import gain_error  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "lucidecho.toml"
 PENDING = ROOT / "signoff" / "pending"
@@ -36,7 +36,7 @@ LEAVES = ["le_stage", "le_fbbank", "le_bias", "le_ota", "le_hold"]
 PLOTS = ["gain", "s11", "nf", "wake", "mismatch", "model", "compression"]
 
 # figures of command benches come from no transistor netlist of their own
-COMMAND_NETLISTS = {"model": "model", "logic": "RTL in Icarus", "flow": "controller, routed"}
+COMMAND_NETLISTS = {"model": "model", "logic": "schematic (controller RTL)", "flow": "extracted (routed controller)"}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^\s*(?:[a-z]+\d+\.)?([A-Za-z_]\w*)\s*=\s*({NUMBER})(?=\s|,|$)")
@@ -62,12 +62,16 @@ INFORMATION = [
     ("stab", "pm_loop_50_deg", "Phase margin, replica loop, 50 Ohm"),
     ("stab", "loop_gain_200_db", "Replica loop DC gain, 200 Ohm"),
     ("stab", "loop_gain_50_db", "Replica loop DC gain, 50 Ohm"),
-    ("wake", "gain_before_200_db", "Gain from the tone before the sleep, 200 Ohm"),
-    ("wake", "gain_before_50_db", "Gain from the tone before the sleep, 50 Ohm"),
-    ("wake", "g_step_200_mv", "Step of G as the sleep begins, 200 Ohm"),
-    ("wake", "g_step_50_mv", "Step of G as the sleep begins, 50 Ohm"),
-    ("wake", "in_drift_200_mv", "Drift of IN over a sleep, 200 Ohm"),
-    ("wake", "in_drift_50_mv", "Drift of IN over a sleep, 50 Ohm"),
+    ("stab", "pm_loop_open_200_deg", "Phase margin, replica loop with S1 open, 200 Ohm"),
+    ("stab", "pm_loop_open_50_deg", "Phase margin, replica loop with S1 open, 50 Ohm"),
+    ("wake", "gain_before_a_db", "Gain from the tone before the sleep, 200 Ohm"),
+    ("wake", "gain_before_c_db", "Gain from the tone before the sleep, 50 Ohm"),
+    ("wake", "track_a_us", "S1 recloses after EN, 200 Ohm, CLK at 50 MHz (reconnect timer)"),
+    ("wake", "track_b_us", "S1 recloses after EN, 200 Ohm, CLK stopped (BIAS_OK)"),
+    ("wake", "track_c_us", "S1 recloses after EN, 50 Ohm, CLK at 50 MHz (reconnect timer)"),
+    ("wake", "track_d_us", "S1 recloses after EN, 50 Ohm, CLK stopped (BIAS_OK)"),
+    ("wake", "out_kick_200_mv", "OUT's largest step in the 200 ns after EN rises, 200 Ohm, against its level before the sleep"),
+    ("wake", "out_kick_50_mv", "OUT's largest step in the 200 ns after EN rises, 50 Ohm, against its level before the sleep"),
     ("start", "ramp_start_us", "Bias start from the end of the 10 us supply ramp (0 if settled during it)"),
     ("start", "edge_start_us", "Bias start from the EN edge"),
     ("power", "vdds_settling_mv", "VDDS change over the 10 us of the power reading"),
@@ -99,7 +103,10 @@ FLOW_FIGURES = {
 MODEL_FILES = [f"{kind}_{part}_{setting}.raw" for kind in ("transistor", "model") for part in ("ac", "noise")
                for setting in ("200", "50")] + ["transistor_wake.raw", "model_wake.raw", "compression.csv"]
 
-WAKE_LABELS = {"wake_200_us": "200 Ohm", "wake_noclk_us": "200 Ohm, CLK stopped", "wake_50_us": "50 Ohm"}
+WAKE_LABELS = {"wake_200_clk_us": "200 Ohm, CLK 50 MHz", "wake_200_noclk_us": "200 Ohm, CLK stopped",
+               "wake_50_clk_us": "50 Ohm, CLK 50 MHz", "wake_50_noclk_us": "50 Ohm, CLK stopped"}
+WAKE_SHOWN_US = 10.0       # the whole record after the wake
+WAKE_CLIP_DB = 3.0
 
 
 class DatasheetError(Exception):
@@ -283,7 +290,7 @@ class Run:
         for folder, _, _ in self.points(bench):
             if (folder / "cells.spice").is_file():
                 text = (folder / "cells.spice").read_text()
-                return "extracted core" if re.search(r"(?m)^\* \S+, extracted by", text) else "schematic"
+                return "extracted" if re.search(r"(?m)^\* \S+, extracted by", text) else "schematic"
         return "-"
 
     def extracted_cells(self):
@@ -428,8 +435,8 @@ def information_table(run):
                 else:
                     value = run.printed(folders[corner]).get(name)
                     cells.append("not printed" if value is None else number_text(value))
-            lines.append([what, unit_of(name), *cells, bench])
-    text = table(["Figure", "Unit", *run.corners, "Bench"], lines) if lines else ""
+            lines.append([what, unit_of(name), *cells, bench, run.netlist(bench)])
+    text = table(["Figure", "Unit", *run.corners, "Bench", "View"], lines) if lines else ""
     if absent:
         text += f"\n\nNot in this run: the {', '.join(absent)} bench{'es' * (len(absent) > 1)}."
     return text.strip()
@@ -451,10 +458,10 @@ def limits_of(rows, figure):
             if row["figure"] == figure and not row.get("samples") for key in ("min", "max") if key in row]
 
 
-def frequency_axis(axis):
+def frequency_axis(axis, ticks=(1, 2, 5, 10, 20)):
     axis.set_xscale("log")
-    axis.set_xlim(1, 20)
-    axis.set_xticks([1, 2, 5, 10, 20], ["1", "2", "5", "10", "20"])
+    axis.set_xlim(ticks[0], ticks[-1])
+    axis.set_xticks(ticks, [f"{tick:g}" for tick in ticks])
     axis.set_xticks([], minor=True)
     axis.set_xlabel("frequency (MHz)")
     axis.grid(True, linewidth=0.3)
@@ -572,32 +579,31 @@ class Plots:
         return self.save(figure, "mismatch")
 
     def wake(self):
-        windows = post_figures(self.benches, "wake", 6)
-        points = self.corners_that_ran("wake", "wake", [window[0] for window in windows])
-        if not windows or not points:
+        figures = post_figures(self.benches, "wake", 4)
+        points = self.corners_that_ran("wake", "wake", [figure[0] for figure in figures])
+        if not figures or not points:
             return None
-        figure, axes = plt.subplots(1, len(windows), figsize=(6, 4), sharey=True, squeeze=False)
-        for folder, corner in points:
-            for axis, (figure_name, file, pin, output, start, stop) in zip(axes[0], windows):
-                vectors = raw(folder / file, ["time", "v(en)", output])
-                inside = (vectors["time"] >= float(start)) & (vectors["time"] <= float(stop))
-                time, enable, signal = vectors["time"][inside], vectors["v(en)"][inside], vectors[output][inside]
-                found = edges(time, enable, float(self.corners[corner]["vdd"]) / 2)
-                falls = [t for t, sense in found if sense < 0]
-                rises = [t for t, sense in found if sense > 0 and falls and t > falls[0]]
-                if not falls or not rises:
-                    raise DatasheetError(f"{folder / file}: no sleep and wake from {start} to {stop} s")
-                level = np.mean(signal[(time > falls[0] - 1e-6) & (time < falls[0])])
-                shown = (time > rises[0] - 0.3e-6) & (time < rises[0] + 2e-6)
-                axis.plot((time[shown] - rises[0]) * 1e6, (signal[shown] - level) * 1e3, color=self.colour[corner],
-                          linewidth=0.8, label=corner)
-                axis.set_title(WAKE_LABELS.get(figure_name, figure_name), fontsize=9)
-        for axis in axes[0]:
-            axis.axvline(0, color="0.4", linestyle="--", linewidth=0.8)
+        rows = 2 if len(figures) > 2 else 1
+        columns = math.ceil(len(figures) / rows)
+        figure, axes = plt.subplots(rows, columns, figsize=(6, 4.5), sharex=True, sharey=True, squeeze=False)
+        for axis, (figure_name, file, pin, output) in zip(axes.flat, figures):
+            for folder, corner in points:
+                try:
+                    times, error, _ = gain_error(folder / file, 5e6, float(self.corners[corner]["vdd"]),
+                                                 pin_name=pin, out_name=output)
+                except MeasError as problem:
+                    raise DatasheetError(str(problem)) from problem
+                shown = times <= WAKE_SHOWN_US * 1e-6
+                axis.plot(times[shown] * 1e6, np.clip(error[shown], -WAKE_CLIP_DB, WAKE_CLIP_DB),
+                          color=self.colour[corner], linewidth=0.8, label=corner)
+            for bar in (-0.5, 0.5):
+                axis.axhline(bar, color="0.4", linestyle="--", linewidth=0.8)
+            axis.set_title(WAKE_LABELS.get(figure_name, figure_name), fontsize=9)
+            axis.set_xscale("symlog", linthresh=0.1)
             axis.grid(True, linewidth=0.3)
         figure.supxlabel("time from EN rising (us)", fontsize=10)
-        axes[0][0].set_ylabel("OUT less its level before sleep (mV)")
-        axes[0][-1].legend(fontsize=7)
+        figure.supylabel(f"gain less its value before sleep (dB, clipped at +-{WAKE_CLIP_DB:g})", fontsize=9)
+        axes.flat[0].legend(fontsize=7)
         return self.save(figure, "wake")
 
     def model_points(self, key):
@@ -607,17 +613,17 @@ class Plots:
         points = self.model_points("model")
         if not points:
             return None
-        folder, corner = points[0]
-        self.left_out["model"] = []
         figure, axes = plt.subplots(1, 2, figsize=(6, 4), sharey=True)
         for axis, setting in zip(axes, ("200", "50")):
-            for source, style, colour, label in (("transistor", "-", "black", "transistors"),
-                                                 ("model", "--", "tab:red", "model")):
-                frequency, gain = gain_curve(folder / f"{source}_ac_{setting}.raw")
-                axis.plot(frequency / 1e6, gain, style, color=colour, label=label)
-            axis.set_title(f"{setting} Ohm, {corner}", fontsize=10)
-            frequency_axis(axis)
-        axes[0].set_ylabel("gain from the pin (dB)")
+            for folder, corner in points:
+                frequency, transistors = gain_curve(folder / f"transistor_ac_{setting}.raw")
+                model_frequency, model = gain_curve(folder / f"model_ac_{setting}.raw")
+                if not np.array_equal(frequency, model_frequency):
+                    raise DatasheetError(f"{folder}: the model's and the transistors' ac sweeps differ")
+                axis.plot(frequency / 1e6, model - transistors, color=self.colour[corner], label=corner)
+            axis.set_title(f"{setting} Ohm", fontsize=10)
+            frequency_axis(axis, (0.1, 1, 10, 200))
+        axes[0].set_ylabel("model less transistors, gain (dB)")
         axes[1].legend(fontsize=8)
         return self.save(figure, "model")
 
@@ -671,13 +677,14 @@ CAPTIONS = {
     "nf": ("Noise figure against frequency at every corner, from the input-referred noise against the source's "
            "own at 290 K; dashed lines are the limits at 5 MHz, dotted the stretch row.",
            "The noise figure curves are not in this run: it has no noise bench."),
-    "wake": ("The output around each wake of the wake bench at every corner, less its level before the sleep: "
-             "a 5 MHz tone from 200 Ohm in every setting, so the 50 Ohm setting's tone at the pin is smaller, "
-             "and 50 us of sleep before each edge.",
+    "wake": ("The gain after each wake of the wake bench at every corner, less the gain before the sleep, over "
+             "the whole record (the hold switch's reconnect included), against the +-0.5 dB band: a 5 MHz tone "
+             "of 5 mV at the pin, each setting from its own source, 50 us of sleep, CLK at 50 MHz or stopped.",
              "The wake transients are not in this run: it has no wake bench."),
     "mismatch": ("Gain from the pin over the mismatch samples, both settings, with the same corner without mismatch.",
                  "The gain over mismatch is not in this run: it has no mismatch samples of the ac bench."),
-    "model": ("Gain of the model against the transistors in both settings.",
+    "model": ("The model's gain less the transistors', 0.1 to 200 MHz, both settings, at every corner of the "
+              "model bench, each model fitted at its own corner.",
               "The model's curves are not in this run: it has no model bench."),
     "compression": ("Output swing against source swing at 5 MHz, transistors and model, at every corner of the "
                     "model bench; the dotted line is the stretch row's output 1 dB compression.",
@@ -686,7 +693,7 @@ CAPTIONS = {
 
 
 ALT = {"gain": "Gain against frequency", "s11": "S11 against frequency", "nf": "Noise figure against frequency",
-       "wake": "Output around the wakes", "mismatch": "Gain over mismatch", "model": "Model against transistors",
+       "wake": "Gain after the wakes", "mismatch": "Gain over mismatch", "model": "Model against transistors",
        "compression": "Compression"}
 
 
@@ -704,6 +711,24 @@ def curves(run, benches, rows, corners, out, staging, name):
             shown += f" Left out, as the run gave no value there: {', '.join(plots.left_out[key])}."
         parts.append(image(out / "plots" / f"{key}.png", out, ALT[key], shown) if path else absent)
     return "\n\n".join(parts), made
+
+
+def nf_low(run, corners):
+    """The 50 Ohm setting's NF below the band's middle, where no row binds it."""
+    points = run.corner_folders("noise")
+    if not points:
+        return "The noise figure below 5 MHz is not in this run: it has no noise bench."
+    temperature = {corner["name"]: float(corner["temp"]) for corner in corners}
+    lines = []
+    for folder, corner in points:
+        if not (folder / "noise_50.raw").is_file():
+            lines.append([corner, "no value", "no value"])
+            continue
+        frequency, nf = nf_db(folder / "noise_50.raw", 50.0, temperature[corner])
+        lines.append([corner, *(f"{np.interp(f, frequency, nf):.2f}" for f in (1e6, 2e6))])
+    return ("No row binds the noise figure away from 5 MHz. In the 50 Ohm setting it rises towards the band's "
+            "low end, where the input devices' 1/f noise grows (dB, extracted):\n\n"
+            + table(["Corner", "NF at 1 MHz, 50 Ohm", "NF at 2 MHz, 50 Ohm"], lines))
 
 
 def figure_of(run, bench, name, corner):
@@ -750,7 +775,7 @@ def netlists(run, name):
     return (f"Every figure below comes from the run \"{name}\". In its benches {drawn} "
             f"{'are' if len(extracted) > 1 else 'is'} simulated extracted (capacitance only), and "
             f"{', '.join(rest[:-1])} and {rest[-1]} as schematics with estimated wire loads, so a bench's figure "
-            f"is marked \"{'extracted core' if extracted else 'schematic'}\".")
+            f"is marked \"{'extracted' if extracted else 'schematic'}\".")
 
 
 def timing(counts, run):
@@ -910,6 +935,7 @@ def main():
             "rows_stretch": rows_table(run, [row for row in rows if row.get("stretch")], items),
             "mismatch": mismatch_table(run, rows),
             "curves": shown,
+            "nf_low": nf_low(run, corners),
             "timing": timing(controller(), run),
             "flow": flow(run),
             "information": information_table(run),

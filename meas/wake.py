@@ -18,7 +18,6 @@ KNOT = 5                 # samples between the gain's knots: 5 ns at 5 MHz
 # The long fit holds a curved level; the short one reads up to an event nearer the edge.
 FITS = ((2, 3), (1, 2))
 MISFIT = 0.02            # largest misfit of a fit that is read, of the tone before the sleep
-STEP_SETTLING = (3e-9, 10e-9, 30e-9, 100e-9, 300e-9)   # s, of the level steps that a fit may hold
 BRIDGE = 0.1             # of a tone period: unread knots amid knots in the band (a level step)
 
 
@@ -72,23 +71,11 @@ def tone_fit(time, signal, tone, start, stop):
     return math.hypot(c[3], c[4]), math.atan2(-c[4], c[3])
 
 
-def level_steps(span, tone):
-    """Columns of level steps for a fit window of span samples: sharp at every sample, and
-    settling exponentially (STEP_SETTLING) from every knot."""
-    step = 1 / tone / SAMPLES_PER_PERIOD
-    sharp = (span[:, None] >= span[None, 1:-1]).astype(float)
-    starts = span[KNOT:-KNOT:KNOT]
-    late = np.clip(span[:, None] - starts[None, :], 0, None) * step
-    smooth = [1 - np.exp(-late / tau) for tau in STEP_SETTLING]
-    return np.column_stack([sharp] + smooth)
-
-
 def envelope(grid, samples, knots, tone, phase, misfit, periods, terms):
     """At each knot, the tone's amplitude in the given phase, from fits over 'periods' tone
-    periods of a level (a polynomial of 'terms' terms plus one step at any knot of the window)
-    plus the tone times an amplitude piecewise linear on the knots; NaN where no fit holding
-    the knot fits within misfit (V). A knot takes its value from the fit that fits and
-    centres it best."""
+    periods of a level of 'terms' polynomial terms plus the tone times an amplitude piecewise
+    linear on the knots; NaN where no fit holding the knot fits within misfit (V). A knot takes
+    its value from the fit that fits and centres it best."""
     n = periods * SAMPLES_PER_PERIOD + 1
     span = np.arange(n)
     count = (n - 1) // KNOT + 1
@@ -99,8 +86,6 @@ def envelope(grid, samples, knots, tone, phase, misfit, periods, terms):
     u = (span - (n - 1) / 2) / (n - 1)
     level = np.column_stack([u**j for j in range(terms)])
     hats = np.clip(1 - np.abs(span[:, None] - KNOT * np.arange(count)[None, :]) / KNOT, 0, None)
-    # The step is one level term more, so it needs a zero crossing of the tone of its own.
-    steps = level_steps(span, tone) if terms < 2 * periods else np.empty((n, 0))
     fits = np.empty((firsts.size, count))
     worst = np.empty(firsts.size)
     # one basis for each phase of the tone
@@ -114,23 +99,7 @@ def envelope(grid, samples, knots, tone, phase, misfit, periods, terms):
         # einsum, not BLAS: threaded BLAS stalls on these small products on a busy host.
         solver = np.linalg.solve(np.einsum("ji,jk->ik", basis, basis), basis.T)
         coefficients = np.einsum("wj,ij->wi", windows, solver)
-        residual = windows - np.einsum("wi,ji->wj", coefficients, basis)
-        # the best level step, one column more
-        step_fit = np.einsum("ij,jp->ip", solver, steps)
-        step_left = steps - np.einsum("ji,ip->jp", basis, step_fit)
-        norm = np.einsum("jp,jp->p", step_left, step_left)
-        usable = norm > 1e-9 * n
-        step_fit, step_left, norm = step_fit[:, usable], step_left[:, usable], norm[usable]
-        if norm.size == 0:
-            worst[which] = np.max(np.abs(residual), axis=1)
-            fits[which] = coefficients[:, terms:]
-            continue
-        along = np.einsum("wj,jp->wp", residual, step_left)
-        best = np.argmax(along**2 / norm, axis=1)
-        height = along[np.arange(which.size), best] / norm[best]
-        residual = residual - height[:, None] * step_left[:, best].T
-        worst[which] = np.max(np.abs(residual), axis=1)
-        coefficients = coefficients - height[:, None] * step_fit[:, best].T
+        worst[which] = np.max(np.abs(windows - np.einsum("wi,ji->wj", coefficients, basis)), axis=1)
         fits[which] = coefficients[:, terms:]
     good = np.nonzero(worst <= misfit)[0]
     for place in sorted(range(count), key=lambda k: -abs(k - (count - 1) / 2)):
@@ -157,15 +126,13 @@ def check_step(time, start, stop, period, path):
             f"(at most {COARSEST_STEP * period * 1e9:.3g} ns)")
 
 
-def wake_time(path, tone, vdd, tolerance_db=0.5, pin_name="v(pin)", out_name="v(out)", window=None,
-              reference=None):
-    """Wake time in seconds, and whether it is only a lower bound. window (start, stop) in
-    seconds takes one sleep out of a record that holds several. reference (pin and output
-    vector names) takes the final gain from another amplifier over the same time before the
-    sleep, for a wake into another setting. The gain after the edge is
-    read on knots 5 ns apart (at 5 MHz), each tone held in the phase it had before the sleep:
-    with the phase known, a slow level and a fast gain part within a period. The figure is
-    the first knot read in the band for good; a knot where no fit fits counts as outside."""
+def gain_error(path, tone, vdd, tolerance_db=0.5, pin_name="v(pin)", out_name="v(out)", window=None,
+               reference=None):
+    """The gain after the wake less the final gain (dB) on knots 5 ns apart (at 5 MHz), NaN
+    where no fit reads it; with the knots' times from the enable's rise and the record's end.
+    window (start, stop) in seconds takes one sleep out of a record that holds several.
+    reference (pin and output vector names) takes the final gain from another amplifier
+    before the sleep, for a wake into another setting; else it is the gain before the sleep."""
     names = ["time", "v(en)", pin_name, out_name] + list(reference or [])
     vectors = read(path, list(dict.fromkeys(names)))
     vectors["v(pin)"], vectors["v(out)"] = vectors[pin_name], vectors[out_name]
@@ -248,8 +215,20 @@ def wake_time(path, tone, vdd, tolerance_db=0.5, pin_name="v(pin)", out_name="v(
         settled_db = 20 * math.log10(np.mean(copies[1] / copies[0]))
     ratio = amplitudes["v(out)"][1] / amplitudes["v(pin)"][1]
     with np.errstate(divide="ignore", invalid="ignore"):
-        error = np.where(ratio > 0, np.abs(20 * np.log10(ratio) - settled_db), np.inf)
-    unread = np.isnan(ratio)
+        signed = np.where(ratio > 0, 20 * np.log10(ratio) - settled_db, -np.inf)
+    signed[np.isnan(ratio)] = np.nan
+    return knots - rise, signed, time[-1] - rise
+
+
+def wake_time(path, tone, vdd, tolerance_db=0.5, pin_name="v(pin)", out_name="v(out)", window=None,
+              reference=None):
+    """Wake time in seconds, and whether it is only a lower bound (arguments as gain_error).
+    Each tone is held in the phase it had before the sleep, so a slow level and a fast gain
+    part can be told apart within a period. The figure is the first knot read in the band
+    for good; a knot where no fit fits counts as outside."""
+    knots, signed, end = gain_error(path, tone, vdd, tolerance_db, pin_name, out_name, window, reference)
+    error = np.abs(signed)
+    unread = np.isnan(signed)
     if np.all(unread):
         raise MeasError(f"{path}: the gain cannot be read after the wake: no fit of a tone over a slow level")
     settled = ~unread & (error <= tolerance_db)
@@ -262,16 +241,16 @@ def wake_time(path, tone, vdd, tolerance_db=0.5, pin_name="v(pin)", out_name="v(
 
     unsettled = np.nonzero(~settled)[0]
     if unsettled.size == 0:
-        return knots[0] - rise, False
+        return knots[0], False
     last = unsettled[-1]
     if last == knots.size - 1:
-        return time[-1] - rise, True
+        return end, True
     if unread[last]:
-        return knots[last + 1] - rise, False
+        return knots[last + 1], False
     # crossing between the last knot outside and the first inside
     low, high = error[last], error[last + 1]
     fraction = 1.0 if not np.isfinite(low) else (low - tolerance_db) / (low - high)
-    return knots[last] + fraction * (knots[last + 1] - knots[last]) - rise, False
+    return knots[last] + fraction * (knots[last + 1] - knots[last]), False
 
 
 def measure(argv=None):

@@ -121,7 +121,7 @@ def passives_table(results):
 
 
 def supply_table(results):
-    head = ["crossing", "wake 200 / 50 / CLK stopped (us)", "G drift (mV)",
+    head = ["crossing", "wake 200 / 50 (us)", "G after S1, 200 / 50 (mV)", "G drift (mV)",
             "VDDS drift (mV)", "quiescent offset, wake (mV)", "gain gap (dB)", "sleep (uA)",
             "offset before sleep, sleep bench (mV)", "power, 50 Ohm (mW)"]
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
@@ -130,8 +130,8 @@ def supply_table(results):
         s = results[("sleep", corner)]["figures"]
         p = results[("power", corner)]["figures"]
         cells = [words,
-                 " / ".join(num(w, n, "{:.3f}") for n in
-                            ("wake_200_us", "wake_50_us", "wake_noclk_us")),
+                 " / ".join(num(w, n, "{:.3f}") for n in ("wake_200_us", "wake_50_us")),
+                 " / ".join(num(w, n, "{:.2f}") for n in ("g_reconnect_200_mv", "g_reconnect_50_mv")),
                  num(w, "g_drift_mv", "{:.3f}"),
                  worst(w, ["vdds_drift_200_mv", "vdds_drift_50_mv"], max, "{:.3f}"),
                  worst(w, ["q_200_mv", "q_50_mv"], max),
@@ -159,13 +159,13 @@ def write(target):
              f"(`signoff sim {CONFIG} BENCH --corner CROSSING --samples 0`); do not edit.", ""]
     if times:
         wall = max(r["end"] for r in times) - min(r["start"] for r in times)
-        lines += [f"{len(times)} of {len(pairs)} runs made, two at a time, "
+        lines += [f"{len(times)} of {len(pairs)} runs made, four at a time, "
                   f"in {wall / 60:.0f} min.", ""]
     lines += ["## Passives against transistors (ac, noise, headroom, stab, start)", "",
               "Worst of the two settings; gain as its range over both.", ""]
     lines += passives_table(results)
     lines += ["", "## Supply against temperature (wake, sleep, power)", "",
-              "Worst of the two settings; wake with CLK stopped is the 200 Ohm setting.", ""]
+              "Worst of the two settings; each wake is the worse of CLK at 50 MHz and stopped.", ""]
     lines += supply_table(results)
     lines += ["", "## Missed rows", ""] + (missed or ["None."])
     lines += ["", "## Runs that failed or gave no value", ""] + (failed or ["None."])

@@ -1,6 +1,6 @@
 * Four amplifiers through one 50 us sleep: the circuit and its figures
-* The including deck sets the tone (at the source), the times t_sleep, t_wake, t_end, t_clock
-* and t_change, and for each unit u (a to d): rs_before_u and rs_after_u (source, Ohm),
+* The including deck sets the tone (at the source, from t_tone, after the stops below), the
+* times t_sleep, t_wake, t_end, t_clock and t_change, and for each unit u (a to d): rs_before_u and rs_after_u (source, Ohm),
 * sel_before_u and sel_after_u (SEL, changed at t_change), clk_u (1: CLK runs from t_clock at
 * clk_period_u, from 5 us after the sleep's entry to 5 us before the wake stopped; 0: stopped
 * after the setup burst).
@@ -32,7 +32,7 @@ vclock_setup clk_setup 0 pulse(0 {vdd} 10n 1n 1n 9n 20n 100)
 * the units: source and fixture from their far-end DC sources, SEL and CLK through 50 Ohm
 .subckt wake_unit level bypass return en rst_n clk_setup vdd vss pin out vdds run track s200 s50
 + msel bias_ok clk sel rs=200 sel_before=0 sel_after=0 clk_on=1 clk_period=20n
-vtone src level dc 0 sin(0 {tone} 5e6 1u)
+vtone src level dc 0 sin(0 {tone} 5e6 {t_tone})
 xfixture src drv pin out vdds vdd vss return bypass le_fixture_core rs={rs}
 xcore pin out vdd vss vdds run track s200 s50 msel bias_ok lucidecho_core
 * CLK around the sleep's entry and from 5 us before the wake; its edges set the time steps
@@ -77,7 +77,7 @@ xcontrol clk_a rst_n en sel_a bias_ok_a run_a track_a s200_a s50_a msel_a ready_
 * quiescent references: le_analog awake with static controls, one a setting, each from its
 * own source and with the same tone
 vsupply_ref vdd_ref 0 {vdd}
-vtone_ref src_ref 0 dc 0 sin(0 {tone} 5e6 1u)
+vtone_ref src_ref 0 dc 0 sin(0 {tone} 5e6 {t_tone})
 xref200_fixture src_ref drv_ref200 pin_ref200 out_ref200 vdds_ref200 vdd_ref 0 le_fixture rs=200
 xref200 pin_ref200 out_ref200 vdd_ref 0 vdds_ref200 on200 off200 on200 on200 off200 on200 off200
 + off200 bias_ok_ref200 le_analog
@@ -100,7 +100,8 @@ save v(pin_ref200) v(out_ref200) v(vdds_ref200) v(pin_ref50) v(out_ref50) v(vdds
 
 * Quiescent start: at 8 us the far ends of source, bypass and load return step so that the
 * pin, VDDS and the return land on the copy's levels with no current in the off-chip
-* capacitors; at 13 us they step once more onto each amplifier's own output level. A stop
+* capacitors; at 13 us they step once more onto each amplifier's own output level. The tone
+* starts after these stops, which read instantaneous levels. A stop
 * at t_change puts each unit's source after the setting change in place.
 * Vectors indexed by a variable misread inside these loops: each unit's values are named.
 let stops = vector(3)
@@ -212,8 +213,9 @@ foreach u a b c d
   meas tran pin_avg avg v(pin_{$u}) from=$&t_from to=$&t_to
   meas tran out_avg avg v(out_{$u}) from=$&t_from to=$&t_to
   let q_{$u}_mv = 1000*abs(pin_avg - out_avg)
-  if abs(out_avg - return_{$u}) > abs(pin_avg - out_avg)
-    let q_{$u}_mv = 1000*abs(out_avg - return_{$u})
+  let load_return = return_{$u}
+  if abs(out_avg - load_return) > abs(pin_avg - out_avg)
+    let q_{$u}_mv = 1000*abs(out_avg - load_return)
   end
   let gain_gap_{$u}_db = abs({$evenplot}.gain_before_{$u}_db - {$evenplot}.gain_copy_{$u}_db)
   let gain_before_{$u}_db = {$evenplot}.gain_before_{$u}_db

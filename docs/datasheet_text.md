@@ -1,7 +1,5 @@
 # LucidEcho receive LNA
 
-{{generated}}
-
 LucidEcho is the receive low-noise amplifier of a handheld ultrasound probe ASIC, on IHP SG13G2
 at 1.2 V. One piezo element of the probe's array, of 50 Ohm or 200 Ohm, reaches the amplifier's
 input pin through an off-chip coupling capacitor, and the amplifier drives the next stage of the
@@ -114,21 +112,31 @@ in it is listed here with its spread.
 
 {{curves}}
 
+{{nf_low}}
+
 ## Sleep, wake and the controller
 
-When EN falls, the hold switch opens first and the gate of the header keeps its voltage on C_H.
-A delay cell later the power path opens: the header, the VDDS pin and the footers are cut, and
-the bias and the OTA power down. The selected feedback switch stays on, so IN and OUT rest at
-Vq, held by the coupling capacitor and the load's return. When EN rises, the power path closes
-after the same short delay, and the stage runs on the held gate and VDDS, so the gain returns
-without the bias loop settling again. The hold switch recloses later, when the reconnect timer
-runs out or the bias reports that it has started, whichever comes first. With CLK stopped, sleep
-and wake work the same and the switch recloses on the bias alone.
+When EN falls, the hold switch S1 opens first and the gate of the main header keeps its voltage
+on C_H. A delay cell later the power path opens: the header, the VDDS pin and the footers are
+cut, and the bias and the OTA power down. The selected feedback switch stays on, so IN and OUT
+rest at Vq, held by the coupling capacitor and the load's return. When EN rises, the power path
+closes after the same short delay, and the stage runs on the held gate and VDDS, so the gain
+returns without the bias loop settling again.
 
-A wake after a reset, or after SEL was changed during sleep, is cold: the hold switch closes at
-once, and VDDS settles again over some tens of microseconds. A change of SEL while awake is made
-before it is broken: both feedback switches are on for a few CLK cycles, and VDDS settles again
-over tens of microseconds. Neither settling is bound by a row.
+The replica's header hangs on the OTA's output, not on the held gate, so the replica loop runs
+again as soon as the bias and the OTA are up, with S1 still open. S1 recloses later, when the
+reconnect timer runs out or the bias reports that it has started, whichever comes first, and by
+then the OTA's output sits at the level that G held. With CLK stopped or slow, S1 recloses on the
+bias alone. The wake rows hold with CLK at 50 MHz and with CLK stopped; 10 and 20 MHz are a
+recorded sweep (`make wake-cases`).
+
+A wake after a reset, or after SEL was changed during sleep, is cold: S1 closes at once, and
+VDDS settles again to the new setting's level on its 100 nF. {{setting_wake}} A change of SEL
+while awake is made before it is broken: both feedback switches are on for a few CLK cycles,
+and VDDS settles again over tens of microseconds, bound by no row.
+
+SEL must be stable from 10 ns before EN rises until 10 ns after it. A change inside that window
+may start either a cold wake or a warm one; the bank settles at the new setting either way.
 
 {{timing}}
 
@@ -142,6 +150,12 @@ These figures are printed by the benches for information and are held to no limi
 
 ## Model
 
+The model's output 1 dB compression point at 5 MHz equals the transistors' by construction: at
+each corner its swing limits are scaled until its 1 dB point matches theirs, so the stretch row
+on the model restates the transistors' figure and is no independent prediction. On a 10 MHz
+tone, which the fit does not see, the model's 1 dB point is compared with the transistors' in
+the table below, as are its noise figure from a 100 Ohm source and its gain at 100 kHz.
+
 {{model}}
 
 ## Drawn core and schematics
@@ -153,3 +167,5 @@ These figures are printed by the benches for information and are held to no limi
 ## Open items
 
 {{open_items}}
+
+{{generated}}

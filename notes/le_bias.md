@@ -20,3 +20,25 @@ The block draws 9.3 uA at tt besides its outputs but 14.1 uA at ff_hot, against 
 Cause: the constant-gm core current goes as 1/(mu R^2) and rises from 4.6 to 7.0 uA a branch
 at ff_hot. A lower core current at tt would meet it, at the cost of a larger mirror ratio
 to the IREF_LOOP units.
+
+## BIAS_OK's timer kicked VP (closed)
+**Seen** (a review run, ss_hot_bcs, 50 Ohm): some 0.5 to 1 us after BIAS_OK, G rose by
+1.0 to 1.8 mV in the 5 us after S1 recloses. The timer stack MT1 to MT3 had its gates on VP;
+when CT reaches VDD the stack leaves saturation, its channel charge moves VP by 1.3 mV and
+VREF by 0.8 mV, and the loop follows.
+**Fix.** The stack hangs on a diode leg of its own (MPT1 to MPT3, fed by one MN1 finger, MNT),
+so VP no longer sees it. The timer's current is the same 0.31 uA.
+
+## IREF_LOOP units on VP slowed the wake (closed)
+**Seen.** MREF became a three-finger unit like MNR's, so IREF_LOOP tripled (16.8 / 84 uA) and
+its units grew to 90 fingers of 2/4 um on VP, some 5 pF. After a wake VP then settled over
+about 3 us (ss_hot: 636 mV at 0.2 us, 570 mV at 1.2 us, 554 mV final), VREF with it, and
+with CLK at 50 MHz S1 recloses at 1.24 us onto an OTA output still 30 mV off: G moved by
+11.4 mV in the 50 Ohm setting (2.9 mV at tt).
+**First fix, too slow.** The units on a diode leg of their own, fed by 0.93 uA: the leg
+slews their 5 pF from VDD in some 3 us (bias start 0.66 us at ss_hot against 0.34 us).
+**Fix.** The leg carries 7.4 uA (MNL 24 MN1 fingers into MPL 8 MP1 fingers): bias start
+0.24 us at ss_hot. The leg's NMOS sits at VPL, not VN, so the stage current reads 1 %
+higher at ss_hot (0.290 against 0.287 mA in the 200 Ohm setting). The block now draws
+7.4 uA more while awake, over the plan's 40 uA budget together with the 84 uA of IREF_LOOP
+in the 50 Ohm setting (listed).

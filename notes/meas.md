@@ -49,3 +49,18 @@ uneven. The bench's tt run reads 15.8, 16.1 and 10.0 ns: the output's level sett
 Limits: a level that moves on the tone's own time scale reads late (a 0.1 V level settling
 with 30 ns reads 94 ns against 80), and a level step within one period of the edge hides
 the gain until the step (a step at 60 ns with the gain already back reads 65 ns).
+
+## A late level step read as a gain change (open)
+**Seen.** With the gain back at the edge, a step of the output's level of 5 % of the tone a
+microsecond later, sharp or settling with 30 ns, reads as a 1 us wake: fits that straddle the
+step absorb it in the gain's knots near the tone's zero crossings and still fit within 2 % of
+the tone. In the old bench this was S1's reconnect moving OUT by about a millivolt against a
+4.4 mV tone (the 50 Ohm setting driven from 200 Ohm).
+**Tried, dropped.** The two-period fit held one level step more (sharp at any sample, or
+settling with 3 to 300 ns from any knot), chosen by the residual it takes. It cleared the test
+records, but on the bench's ff_hot record it read isolated knots every 0.6 us at -0.68 dB and a
+9.6 us wake where the gain never left the band (0.013 us without it). Limiting the step to a
+share of the residual or to the window's inside did not cure it.
+**Fix for now.** The bench's tone is 5 mV at the pin in both settings, each from its own
+source, so a millivolt step is 2 % of the 50 mV output tone (1.25 % reads no delay). The tests
+of a late step of 5 % and 30 % of the tone stay in; four of the six are listed misses.

@@ -56,3 +56,26 @@ setting; their tone gives the small-signal gain that the gain before each sleep 
   CLK at 50 MHz; the 50 Ohm setting, which needs clocked cycles awake, is not run (listed).
   The shunt that the operating point needs draws from VDD, so the sleep current is read
   through the ground source. Open: the cause in the gate-level netlist with the analog.
+
+## Four amplifiers in one run
+**Seen.** The three-sleep run took 10 min a corner, drove the 50 Ohm setting from 200 Ohm, and
+had only one CLK-stopped sleep. One run a setting and clock case would have needed four
+co-simulations, and two d_cosim instances of one Icarus image in one run crash ngspice ("This
+VVP simulation has already run", then a segmentation fault).
+**Fix.** benches/wake/le_ctrl_units.sv puts four controllers in one image, and the wake
+deck runs four amplifiers through one 50 us sleep (200 and 50 Ohm, each from its own source,
+CLK at 50 MHz and stopped) with two static copies. `lucidecho` is split into the controller
+and `lucidecho_core` so that the deck can drive the cores from the shared image. The sweeps
+for 10 and 20 MHz and for a setting changed in sleep use the same body.
+
+## Stops that read the tone
+**Seen.** The first runs of the new deck sat 15 to 18 mV off the quiescent point in the
+200 Ohm setting (row quiescent_200, 5 mV). The stops that step the far-end sources read
+instantaneous levels, and the tone already ran: the step onto the amplifier's own output
+took OUT at some phase of its 50 mV tone for its level.
+**Fix.** The tone starts after the last of those stops (14 us).
+
+## Indexed vectors in the control loops
+In these control loops `let a[k] = a[k] + x` with a vector index read back the wrong element,
+and `if name_{$u} = 0` kept the braces. Each unit's values are named vectors
+(`bypass_a`, `q_a_mv`), and an `if` tests a vector set just before it.
