@@ -131,7 +131,7 @@ bias alone. The wake rows hold with CLK at 50 MHz and with CLK stopped; 10 and 2
 recorded sweep (`make wake-cases`).
 
 A wake after a reset, or after SEL was changed during sleep, is cold: S1 closes at once, and
-VDDS settles again to the new setting's level on its 100 nF. {{setting_wake}} A change of SEL
+VDDS settles again to the new setting's level on its 100 nF. That wake is measured in both directions, with CLK at 50 MHz and stopped, by `make wake-cases`, whose recorded results page (docs/wake_cases_results.md) gives each figure; no row binds it. A change of SEL
 while awake is made before it is broken: both feedback switches are on for a few CLK cycles,
 and VDDS settles again over tens of microseconds, bound by no row.
 
