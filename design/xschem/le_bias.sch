@@ -107,13 +107,13 @@ T {MNO: 8 fingers of MN1's unit} 250 340 0 0 0.2 0.2 {}
 T {IREF_LOOP into MREF (3 MN fingers, stage / 16): units of 9 fingers (8.4 uA); group A 2 units = 16.8 uA for 0.27 mA in the stage, with group B 10 units = 84 uA for 1.35 mA} 40 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 650 0 0 {name=MLA1 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 680 0 1 {name=l59 lab=IREF_LOOP}
-C {devices/lab_pin.sym} 180 650 0 0 {name=l60 lab=VPL}
+C {devices/lab_pin.sym} 180 650 0 0 {name=l60 lab=VP}
 C {devices/lab_pin.sym} 220 620 0 1 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 220 650 0 1 {name=l62 lab=VDD}
 T {MLA1: unit, L 4 um: 1.2% over 0.3 to 0.7 V} 250 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 650 0 0 {name=MLA2 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 680 0 1 {name=l63 lab=IREF_LOOP}
-C {devices/lab_pin.sym} 680 650 0 0 {name=l64 lab=VPL}
+C {devices/lab_pin.sym} 680 650 0 0 {name=l64 lab=VP}
 C {devices/lab_pin.sym} 720 620 0 1 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 720 650 0 1 {name=l66 lab=VDD}
 T {MLA2: unit, L 4 um: 1.2% over 0.3 to 0.7 V} 750 590 0 0 0.2 0.2 {}
@@ -168,13 +168,13 @@ T {MLB6: unit, switched by MSEL} 2750 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1150 0 0 {name=MSN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 1120 0 1 {name=l103 lab=VPB}
 C {devices/lab_pin.sym} 180 1150 0 0 {name=l104 lab=MSEL}
-C {devices/lab_pin.sym} 220 1180 0 1 {name=l105 lab=VPL}
+C {devices/lab_pin.sym} 220 1180 0 1 {name=l105 lab=VP}
 C {devices/lab_pin.sym} 220 1150 0 1 {name=l106 lab=VSS}
 T {MSN: gate switch, no DC current} 250 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1150 0 0 {name=MSP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 1180 0 1 {name=l107 lab=VPB}
 C {devices/lab_pin.sym} 680 1150 0 0 {name=l108 lab=MSEL_B}
-C {devices/lab_pin.sym} 720 1120 0 1 {name=l109 lab=VPL}
+C {devices/lab_pin.sym} 720 1120 0 1 {name=l109 lab=VP}
 C {devices/lab_pin.sym} 720 1150 0 1 {name=l110 lab=VDD}
 T {MSP: gate switch, no DC current} 750 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1150 0 0 {name=MSO l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -274,16 +274,3 @@ C {devices/lab_pin.sym} 1680 1950 0 0 {name=l214 lab=VN}
 C {devices/lab_pin.sym} 1720 1980 0 1 {name=l215 lab=VSS}
 C {devices/lab_pin.sym} 1720 1950 0 1 {name=l216 lab=VSS}
 T {MNT: one MN1 finger, 0.31 uA; off in sleep with VN} 1750 1890 0 0 0.2 0.2 {}
-T {Loop leg: the IREF_LOOP units' 90 fingers on a diode of their own; on VP they slowed the core's settling after a wake to some 3 us} 40 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2250 0 0 {name=MPL l=4u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 2280 0 1 {name=l221 lab=VPL}
-C {devices/lab_pin.sym} 180 2250 0 0 {name=l222 lab=VPL}
-C {devices/lab_pin.sym} 220 2220 0 1 {name=l223 lab=VDD}
-C {devices/lab_pin.sym} 220 2250 0 1 {name=l224 lab=VDD}
-T {MPL: 8 MP1 fingers, diode: 7.4 uA} 250 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 2250 0 0 {name=MNL l=8u w=7.2u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 2220 0 1 {name=l225 lab=VPL}
-C {devices/lab_pin.sym} 680 2250 0 0 {name=l226 lab=VN}
-C {devices/lab_pin.sym} 720 2280 0 1 {name=l227 lab=VSS}
-C {devices/lab_pin.sym} 720 2250 0 1 {name=l228 lab=VSS}
-T {MNL: 24 MN1 fingers, 7.4 uA, to slew the units' 5 pF within 0.4 us; off in sleep with VN} 750 2190 0 0 0.2 0.2 {}

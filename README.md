@@ -11,20 +11,22 @@ source by its own resistive shunt feedback: 2.2 kOhm for 200 Ohm, 550 Ohm for 50
 through an NMOS switch. Matched, the gain from the pin is RF/Rs - 1 = 10 in both settings. The
 stage's current comes from a header whose gate G is driven by a replica loop: a 1/8 copy of
 the stage, self-biased, is compared by a 5-transistor OTA with a reference diode fed from a
-constant-gm bias, so the stage's gm holds over process and temperature. In sleep the hold
-switch S1 opens first and G keeps its voltage on C_H; then the header, the VDDS pin and the
-footers open, so the stage draws nothing and wakes on the held bias.
+constant-gm bias, so the stage's gm holds over process and temperature. The replica's own
+header hangs on the OTA's output (GR), the main header on G behind the hold switch S1. In sleep
+S1 opens first and G keeps its voltage on C_H; then the header, the VDDS pin and the footers
+open, so the stage draws nothing and wakes on the held bias. At the wake the replica loop runs
+again with S1 still open, so S1 recloses onto the level that G held.
 
 ```
  VDD ---+------------------+----------------------------+
         |                  |                            |
    +---------+  IREF   +--------+   S1      C_H         |
    | le_bias |-------->| le_ota |--o/ o--+--||-- VDD    |
-   | const-gm|         | VMR  + |        |              |
-   +---------+         | VREF - |        G              |
-        | IREF_LOOP    +--------+        |              |
-   +----v-------------------------------v---------------v----+
-   | le_stage: MREF -> VREF; replica 1/8 -> VMR;              |
+   | const-gm|         | VMR  + |   |    |              |
+   +---------+         | VREF - |   GR   G              |
+        | IREF_LOOP    +--------+   |    |              |
+   +----v---------------------------v---v---------------v----+
+   | le_stage: MREF -> VREF; replica 1/8 (headers on GR)-> VMR|
    |           MH, MHW (hv headers) - MSH, MSHW - VDDS pin    |---- VDDS: 100 nF off chip
    |           - MSP - MP/MN inverter - MFN                   |
    +----------------------------------------------------------+
@@ -79,44 +81,54 @@ cells.
 | controller routed: violations, setup / hold slack (ns), check_setup items | 0, at least 0 / 0, 0 | 0, 4.951 / 0.020, 0 | - | - | - |
 
 The drawn cells' own sign-off (same CI run) ended SIGNOFF PASS for both: `signoff/le_stage.toml`
-(DRC, LVS, pex; main-to-replica current ratio within 7.6 to 8.4 over 16 mismatch samples,
-7.74 at worst) and `signoff/le_fbbank.toml` (DRC, LVS, pex; selected switch's share of RF, 2.30%
-at worst, and its two planted faults caught by LVS). The stage is 78.4 x 118.4 um, the bank
-23.7 x 22.2 um.
+(DRC, LVS, pex; main-to-replica current ratio read from the supply currents, within 7.6 to 8.4
+over 16 mismatch samples at tt, ss_cold and ss_hot_bcs; its layout fault caught by LVS) and
+`signoff/le_fbbank.toml` (DRC, LVS, pex; the selected switch's share of RF; three faults caught).
+The kit's antenna deck finds no violation in either cell (`make antenna`). The stage is
+98.8 x 120.4 um, the bank 23.7 x 22.2 um. The routes between them and to the pins are estimated
+loads in le_analog from the cells' pin positions and a stated route (24 fF on IN, 26 fF on OUT).
 
-The 50 Ohm wake at ss_hot (1.40 us) is the hold switch's reconnect, not the stage: in that
-record the gain is within 0.01 dB of its value before the sleep from 0.1 to 0.9 us after EN,
-and moves again for a moment when S1 recloses 1.2 us after EN (the reconnect timer at 50 MHz),
-because the OTA's output, open while S1 was open, has drifted from G (12 to 14 mV in the
-crossings' records).
+Mismatch is judged on the merged netlist, in which a group of fingers shares one draw of the
+kit's width and length errors, so its spread is the wider one: `make mismatch` ran the ac bench
+over the same 16 seeds at tt on both (docs/mismatch_results.md), gain sigma 0.172 / 0.121 dB
+merged against 0.139 / 0.094 dB with one device a finger (200 / 50 Ohm).
+
+The wake bench runs four amplifiers with their controllers through one 50 us sleep: each
+setting from its own source (5 mV of 5 MHz tone at the pin), with CLK at 50 MHz and with CLK
+stopped; each wake row is the worse of the two. S1 recloses 1.24 us after EN with CLK at
+50 MHz and 1.56 to 2.81 us after it (on BIAS_OK) with CLK stopped. The rows g_reconnect_200/50
+hold G's largest move in the 5 us after S1 recloses to 1 mV; they cover the warm wakes only.
+In the 50 Ohm setting at ss_cold with CLK at 50 MHz, G moves 4.6 mV, as the bias has not yet
+settled 1.24 us after EN; that row is listed. Right after EN, OUT steps by up to 98 mV
+(200 Ohm) and 126 mV (50 Ohm) for some tens of ns (information figures out_kick_*).
 
 The model (`model/lucidecho.va`, OpenVAF) is a shunt-feedback stage in equations: a gain with
-two poles behind an output R and C, RF and CF from IN to OUT with the input's own C, white and
-1/f noise at the input, a wake state driven by EN, and a tanh limit of the output swing. The
-model bench (`python3 -m model.fit`, `make model` at tt) runs the extracted core at the corner
-(ac, port and output impedance, .noise, a wake transient and a 5 MHz tone stepped in
-amplitude), fits the model's card, compiles the model and runs it in the same fixture. In that
-run the model's NF at 5 MHz is within 0.07 dB of the transistors' and its worst S11 within
-0.05 dB, at every corner. Its swing limit is fitted to the transistors' 1 dB compression
-point, and above that point the model compresses less than the transistors (at tt, 200 Ohm,
-910 against 767 mVpp out for 403 mVpp from the source): use it for the 1 dB point, not for
-deep clipping.
+two poles behind an output R and C, RF (with its own thermal noise) and CF from IN to OUT with
+the input's own C, input noise voltage and current (white and 1/f), a wake state driven by EN,
+and a tanh limit of the output swing. The model bench (`python3 -m model.fit`) runs the
+extracted core at the corner, fits the card from 200 and 50 Ohm sources and compares the model
+with the transistors on cases it does not fit: NF from a 100 Ohm source (its own row,
+model_nf_100, 0.2 dB), NF at 2 and 20 MHz, gain at 100 kHz and a 10 MHz tone's 1 dB point.
+Its 5 MHz 1 dB point equals the transistors' by construction.
 
 The controller goes through the kit's stock OpenROAD flow (`flow/`, `make flow`, about a
 minute): CLK at 50 MHz with 5% derates, EN, SEL, RST_N and BIAS_OK constrained as asynchronous
-inputs, and the latch behind EN clocked by its own enable so that its paths are timed. The
-worst hold slack (0.020 ns, fast) is the sleep gate's own check, whose cells the flow keeps as
-written; the script fails if CLK reaches any pin but the sleep gate's first AND.
+inputs. The controller's self-checking bench also runs on the routed netlist in Icarus (rows
+logic_routed and logic_routed_reset), and the sleep bench runs the routed netlist (109 cells) in
+both settings at ff_hot. SEL must be stable from 10 ns before EN rises until 10 ns after it.
 
-Four planted faults, each a patch applied to a copy, are caught: the OTA's tail off (the stab
-bench's loop row), the constant-gm resistor drawn twice as wide (the model's own gain row,
-23.9 dB at tt), the hold switch not gated by EN (the controller's bench) and, in
-`signoff/le_fbbank.toml`, a feedback unit bypassed in the layout and a tenth-width switch (LVS).
+Planted faults, each a patch applied to a copy: the OTA's tail off (loop row), the constant-gm
+resistor drawn twice as wide (the model's own gain row), the 50 Ohm switch drawn at 6 fingers in
+both schematic and layout (ron_50, and ron_share in the bank's configuration), the hold switch
+not gated by EN, the overlap cut to one cycle and BIAS_OK out of the link (the controller's
+bench), and in the drawn cells a strap of the replica's wide header a row short, a feedback
+unit bypassed and a tenth-width switch (LVS).
 
-Listed in `signoff/pending`, and not signed off: the two stretch rows missed at one corner
-each (NF 3.08 dB at ss_hot, the model's compression 248 mVpp at ff_hot), the sleep bench's
-50 Ohm setting, two findings of the corner crossings (`docs/crossings.md`) and the
-controller's sleep current against its plan budget.
+Listed in `signoff/pending`, and not signed off: G's reconnect move at ss_cold in the 50 Ohm
+setting, the model's stretch compression at ff_hot, the sleep bench at tt (it runs at ff_hot,
+its row's corner), the controller's and the bias's plan budgets, the corner crossings not rerun
+on this design, the wake cases recorded at tt and ss_hot only, and the wake measurement's
+listed test misses.
 
 <p>
 <img src="docs/le_stage_layout.png" width="300" alt="le_stage layout">
@@ -141,12 +153,17 @@ second runs the tests.
 
 `make` alone installs the packages, netlists the xschem leaves, draws le_stage and le_fbbank
 (`build/gds/`), extracts them with their parallel fingers merged (`build/extracted/`), and
-builds the controller (Icarus image for the co-simulation, Yosys netlist on the kit's cells
-for the sleep bench). `make signoff` runs the main sign-off over every corner; CI runs it and
-the two drawn cells' configurations with `bash .ci/run`. `make crossings` runs the corner
-crossings outside CI and writes `docs/crossings_results.md`. `make model` runs the model bench
-at tt, `make flow` the controller's flow, and `make datasheet RUN_NAME="..."` writes the
-datasheet from the run in `build/signoff/lucidecho` (`RUN=` names another).
+builds the controller (Icarus images for the co-simulation, one with the four controllers of
+the wake bench, and the routed netlist on the kit's cells for the sleep bench, through the
+stock flow). `make antenna` runs the kit's antenna deck on both drawn cells. `make signoff`
+runs the main sign-off over every corner; CI runs it and the two drawn cells' configurations
+with `bash .ci/run`. Recorded sweeps outside CI: `make crossings` (docs/crossings_results.md),
+`make wake-cases` (CLK at 10 and 20 MHz, a setting changed in sleep:
+docs/wake_cases_results.md) and `make mismatch` (the ac bench over the same 16 seeds on the
+merged and the per-finger netlist: docs/mismatch_results.md). `make model` runs the model
+bench at tt, `make flow` the controller's flow, `make logic-routed` the controller's bench on
+the routed netlist, and `make datasheet RUN_NAME="..."` writes the datasheet from the run in
+`build/signoff/lucidecho` (`RUN=` names another).
 
 ## Sign-off
 
@@ -171,5 +188,5 @@ each). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that e
 | flow | the stock OpenROAD flow's configuration, SDC, hooks and script for le_ctrl |
 | tests | the tests of the measurements, the model's fit and the noise budget, planted faults |
 | docs | the datasheet, its generator and plots, the leaves' schematics, the design review table, the corner crossings and their results, the layout pictures |
-| sweeps | the corner crossings' configuration and the script that collects them |
+| sweeps | the corner crossings, wake cases and per-finger mismatch: configurations, decks and the scripts that collect them |
 | notes | design failures, each with its cause and fix |

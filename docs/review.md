@@ -56,3 +56,39 @@ The layout fault bank_unit_bypassed (one rppd unit of the 200 Ohm branch strappe
 LVS. Magic extracts one device a finger; the benches simulate that netlist with parallel fingers
 merged into multiplied instances, which give the raw extraction's figures to the last digit and
 run 15 times faster (notes, extraction).
+
+## Fourth review (D1 to D12, and the fixes' own review)
+
+A reading of the landed netlists, layouts, waveforms, model and controller found cases that no
+bench ran. Before any drawing, the two circuit fixes (S1 recloses onto its own level, the
+header's range at ss_hot_bcs) were written in `notes/reconnect_and_range.md` and given to a
+reviewer with no part in them, who ran scratch decks outside the project (stab with S1 open at
+four corners, a wake transient at five corners and both settings, operating points). Its four
+findings are F1 to F4. Figures marked "wake runs" come from `signoff sim signoff/lucidecho.toml
+wake` at each of the five corners on the design of the commit "Bias: IREF_LOOP units and
+BIAS_OK timer on their own mirror legs" (extracted core), read with the landed meas.wake; the
+others from CI's run named in the README.
+
+| id | failing case | fix | run | figure | status |
+|---|---|---|---|---|---|
+| D1 | 50 Ohm, CLK stopped, ss_hot: wake 2.20 us | replica headers on OTA_OUT (pin GR), so the loop runs with S1 open and S1 recloses onto its own level; each setting's wake is the worst of CLK at 50 MHz and stopped | wake runs | wake 0.013 to 0.015 us (200 Ohm), 0.005 to 0.010 us (50 Ohm), every corner, both clock cases | fixed |
+| D2 | G steps 15 to 17 mV at every reconnect | as D1; new rows g_reconnect_200/50 (1 mV, the largest move in the 5 us after S1 closes) | wake runs | 0.20 to 0.33 mV (200 Ohm); 0.32 to 0.76 mV (50 Ohm) except 4.58 mV at ss_cold with CLK at 50 MHz | open at ss_cold, 50 Ohm (listed) |
+| D3 | 50 Ohm driven from 200 Ohm; a 1.25 mV level step reads 0.5 dB | each unit from its own source; tone 5 mV at the pin (1 mV step = 2 % of the output tone); tests of a late level step and a late gain step | wake; meas tests | gain step read at its time; four level-step cases stay listed misses (notes, meas) | partly fixed |
+| D4 | ss_hot_bcs, 200 Ohm: G 0.135 V, loop gain 11 dB | MH 24 to 40 fingers (MHR 3 to 5) | stab, headroom at five corners | G 0.242 to 0.602 V; loop gain 34.6 dB at worst (ss_hot_bcs) | fixed |
+| D5 | IN and OUT routes neither drawn nor estimated | loads from the drawn cells' pin positions and a stated route in le_analog (24 / 26 fF, 0.2 fF IN to OUT) | every bench | in every figure of CI's run | fixed |
+| D6 | merged netlist's mismatch is pessimistic | `make mismatch`: ac over 16 seeds on both netlists | docs/mismatch_results.md | see that page | recorded |
+| D7 | replica islands apart, MREF one finger, no tap between MN and the MP well | identical islands, MREF as an MNR unit, p+ strip | le_stage's sign-off | ratio sigma 0.090 / 0.026 at tt (200 / 50 Ohm), 7.86 to 8.24 | fixed |
+| D8 | no fault on the drawn stage nor on the Ron rows | stage_hdrrw_strap_short (LVS), ms50_narrow (ron_50 6.18 % at ss_cold, ron_share) | faults | caught | fixed |
+| D9 | four controller slips pass the bench | overlap, pulse-width, exact reconnect edge, link, EN glitch, reset and SEL checks; two slips planted | logic | slips give 4, 117, 42 and 2 failures | fixed |
+| D10 | sleep bench on Yosys's netlist, 200 Ohm only | routed netlist, both settings in one deck | sleep at ff_hot | 1.84 / 1.87 uA (helper's run), 1.98 uA (lead's run after the bias change) | fixed; stops at tt (listed) |
+| D11 | model NF 0.4 dB off away from its fit | RF's own noise, an input noise current, fitted from 200 and 50 Ohm | model | NF from 100 Ohm within 0.03 dB (new row model_nf_100, 0.2 dB) | fixed |
+| D12 | a setting changed in sleep: a cold wake no bench ran | `make wake-cases` measures it both ways, CLK at 50 MHz and stopped | docs/wake_cases_results.md | see that page | recorded |
+| F1 | G rises 1.0 to 1.8 mV after S1 closes: BIAS_OK's timer stack kicks VP | the stack on a diode leg of its own | wake runs | in D2's figures | fixed |
+| F2 | nothing ran the replica loop with S1 open (64 to 77 deg) | the stab bench breaks the loop at GR, with S1 closed and open | stab | 64 to 75 deg with S1 open, the row takes the lower | fixed |
+| F3 | OTA_OUT carries about 1 pF; a larger C_C would step G | C_C kept at 0.6 pF | wake runs | in D2's figures | held |
+| F4 | cold wake: C_C's charge steps G by up to 35 mV | none yet: with GR the loop closes without S1, so a wake after a setting change could use the normal reconnect delay (a controller change) | wake-cases | see D12 | open |
+
+A design failure found on the way: tripling IREF_LOOP for the three-finger MREF put 5 pF on the
+bias core's VP, which then settled over some 3 us after a wake, and with CLK at 50 MHz S1
+reclosed onto an OTA output 30 mV off (G moved 11.4 mV at ss_hot). The units now hang on a
+mirror leg of their own (notes, le_bias); ss_cold with CLK at 50 MHz is still over the 1 mV.

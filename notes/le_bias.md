@@ -29,16 +29,17 @@ VREF by 0.8 mV, and the loop follows.
 **Fix.** The stack hangs on a diode leg of its own (MPT1 to MPT3, fed by one MN1 finger, MNT),
 so VP no longer sees it. The timer's current is the same 0.31 uA.
 
-## IREF_LOOP units on VP slowed the wake (closed)
+## IREF_LOOP units on VP slow the wake (open)
 **Seen.** MREF became a three-finger unit like MNR's, so IREF_LOOP tripled (16.8 / 84 uA) and
-its units grew to 90 fingers of 2/4 um on VP, some 5 pF. After a wake VP then settled over
+its units grew to 90 fingers of 2/4 um on VP, some 5 pF. After a wake VP then settles over
 about 3 us (ss_hot: 636 mV at 0.2 us, 570 mV at 1.2 us, 554 mV final), VREF with it, and
 with CLK at 50 MHz S1 recloses at 1.24 us onto an OTA output still 30 mV off: G moved by
-11.4 mV in the 50 Ohm setting (2.9 mV at tt).
-**First fix, too slow.** The units on a diode leg of their own, fed by 0.93 uA: the leg
-slews their 5 pF from VDD in some 3 us (bias start 0.66 us at ss_hot against 0.34 us).
-**Fix.** The leg carries 7.4 uA (MNL 24 MN1 fingers into MPL 8 MP1 fingers): bias start
-0.24 us at ss_hot. The leg's NMOS sits at VPL, not VN, so the stage current reads 1 %
-higher at ss_hot (0.290 against 0.287 mA in the 200 Ohm setting). The block now draws
-7.4 uA more while awake, over the plan's 40 uA budget together with the 84 uA of IREF_LOOP
-in the 50 Ohm setting (listed).
+11.4 mV in the 50 Ohm setting at ss_hot (2.9 mV at tt).
+**Tried.** The units on a diode leg of their own (MPL, fed by MNL from VN): at 0.93 uA the leg
+slewed their 5 pF from VDD in some 3 us; at 7.4 uA the bias started in 0.24 us at ss_hot and G
+moved 0.2 to 0.8 mV at every corner but ss_cold (4.6 mV). But at ss_cold the ac, noise and
+stab benches' operating point then landed on VDDS at 0.014 V with the stage off in the
+200 Ohm setting (gain -3.5 dB), no true solution, and a nodeset on VDDS cured the headroom
+bench only. The leg was taken out again for this landing; the row stays listed.
+**Next.** Make S1 wait for BIAS_OK as well as the timer (a controller change), or keep IREF_LOOP
+at its former size with MREF's three fingers at a third of the density.

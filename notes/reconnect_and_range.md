@@ -36,3 +36,11 @@ Fix: MH gets 40 fingers (200 um) and the replica's MHR 5 (1/8); MHW and MHRW sta
 
 The foot (ss_hot_bcs) and the top (ff_hot, 200 Ohm, where VMR is lowest) now sit at about the
 same distance from the 30 dB floor; 32 or 48 fingers push one end under 30 or 33 dB.
+
+## After the review and the drawing
+The review (docs/review.md, fourth review) found the fixes sound and four smaller faults, of
+which BIAS_OK's timer kicking VP and the untested S1-open loop are fixed. Drawn and run in the
+wake bench at five corners, G moves 0.20 to 0.76 mV in the 5 us after S1 recloses, except the
+50 Ohm setting at ss_cold with CLK at 50 MHz (4.6 mV): 1.24 us after EN the bias there has not
+settled. Making S1 wait for BIAS_OK as well as the timer (1.6 to 2.8 us) would cover it, since
+the stage does not need S1 to reach its gain; that is a controller change not made yet.
