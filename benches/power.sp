@@ -21,7 +21,7 @@ vreturn return 0 dc {0.25*vdd}
 vbypass bypass 0 dc 0
 xfixture src drv pin out vdds vdd vss return bypass le_fixture_core rs=50
 xdut pin out vdd vss vdds en sel clk rst_n ready lucidecho
-.ic v(vdds)=0.8
+.ic v(vdds)=0.7
 .option rshunt=1e11
 
 * quiescent reference, 50 Ohm setting

@@ -39,6 +39,8 @@ rselect sel_src sel 50
 * tolerance stays at the sign-off's 1e-4: at 1e-3 the routed controller's first clocked edges
 * awake stopped the transient ('timestep too small'), and it ran at 1e-4.
 .option rshunt=1e10
+* reltol 1e-4 stopped the 50 Ohm run at ff_hot 1 us in ("timestep too small" at drv)
+.option reltol=5e-5
 
 .control
 save i(vground) v(pin) v(out) v(vdd) v(xdut.s50)

@@ -98,8 +98,9 @@ setting from its own source (5 mV of 5 MHz tone at the pin), with CLK at 50 MHz 
 stopped; each wake row is the worse of the two. S1 recloses 1.24 us after EN with CLK at
 50 MHz and 1.56 to 2.81 us after it (on BIAS_OK) with CLK stopped. The rows g_reconnect_200/50
 hold G's largest move in the 5 us after S1 recloses to 1 mV; they cover the warm wakes only.
-In the 50 Ohm setting at ss_cold with CLK at 50 MHz, G moves 4.6 mV, as the bias has not yet
-settled 1.24 us after EN; that row is listed. Right after EN, OUT steps by up to 98 mV
+In the 50 Ohm setting with CLK at 50 MHz, G moves by more than that, as the bias core, loaded by
+the tripled IREF_LOOP units, has not settled 1.24 us after EN; that row is listed
+(notes/le_bias.md). The gain itself is back within 0.5 dB long before. Right after EN, OUT steps by up to 98 mV
 (200 Ohm) and 126 mV (50 Ohm) for some tens of ns (information figures out_kick_*).
 
 The model (`model/lucidecho.va`, OpenVAF) is a shunt-feedback stage in equations: a gain with

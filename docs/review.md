@@ -66,13 +66,13 @@ reviewer with no part in them, who ran scratch decks outside the project (stab w
 four corners, a wake transient at five corners and both settings, operating points). Its four
 findings are F1 to F4. Figures marked "wake runs" come from `signoff sim signoff/lucidecho.toml
 wake` at each of the five corners on the design of the commit "Bias: IREF_LOOP units and
-BIAS_OK timer on their own mirror legs" (extracted core), read with the landed meas.wake; the
-others from CI's run named in the README.
+BIAS_OK timer on their own mirror legs" (extracted core, with the IREF_LOOP leg since taken out
+again), read with the landed meas.wake; the others from CI's run named in the README.
 
 | id | failing case | fix | run | figure | status |
 |---|---|---|---|---|---|
 | D1 | 50 Ohm, CLK stopped, ss_hot: wake 2.20 us | replica headers on OTA_OUT (pin GR), so the loop runs with S1 open and S1 recloses onto its own level; each setting's wake is the worst of CLK at 50 MHz and stopped | wake runs | wake 0.013 to 0.015 us (200 Ohm), 0.005 to 0.010 us (50 Ohm), every corner, both clock cases | fixed |
-| D2 | G steps 15 to 17 mV at every reconnect | as D1; new rows g_reconnect_200/50 (1 mV, the largest move in the 5 us after S1 closes) | wake runs | 0.20 to 0.33 mV (200 Ohm); 0.32 to 0.76 mV (50 Ohm) except 4.58 mV at ss_cold with CLK at 50 MHz | open at ss_cold, 50 Ohm (listed) |
+| D2 | G steps 15 to 17 mV at every reconnect | as D1; new rows g_reconnect_200/50 (1 mV, the largest move in the 5 us after S1 closes) | CI's run | see the README's table: held at 200 Ohm; over 1 mV at 50 Ohm with CLK at 50 MHz, where the bias core has not settled 1.24 us after EN | open at 50 Ohm (listed) |
 | D3 | 50 Ohm driven from 200 Ohm; a 1.25 mV level step reads 0.5 dB | each unit from its own source; tone 5 mV at the pin (1 mV step = 2 % of the output tone); tests of a late level step and a late gain step | wake; meas tests | gain step read at its time; four level-step cases stay listed misses (notes, meas) | partly fixed |
 | D4 | ss_hot_bcs, 200 Ohm: G 0.135 V, loop gain 11 dB | MH 24 to 40 fingers (MHR 3 to 5) | stab, headroom at five corners | G 0.242 to 0.602 V; loop gain 34.6 dB at worst (ss_hot_bcs) | fixed |
 | D5 | IN and OUT routes neither drawn nor estimated | loads from the drawn cells' pin positions and a stated route in le_analog (24 / 26 fF, 0.2 fF IN to OUT) | every bench | in every figure of CI's run | fixed |
@@ -89,6 +89,7 @@ others from CI's run named in the README.
 | F4 | cold wake: C_C's charge steps G by up to 35 mV | none yet: with GR the loop closes without S1, so a wake after a setting change could use the normal reconnect delay (a controller change) | wake-cases | see D12 | open |
 
 A design failure found on the way: tripling IREF_LOOP for the three-finger MREF put 5 pF on the
-bias core's VP, which then settled over some 3 us after a wake, and with CLK at 50 MHz S1
-reclosed onto an OTA output 30 mV off (G moved 11.4 mV at ss_hot). The units now hang on a
-mirror leg of their own (notes, le_bias); ss_cold with CLK at 50 MHz is still over the 1 mV.
+bias core's VP, which then settles over some 3 us after a wake, and with CLK at 50 MHz S1
+recloses onto an OTA output 30 mV off (G moved 11.4 mV at ss_hot). A mirror leg of their own
+cured it at four corners but broke the operating point at ss_cold and was taken out again
+(notes, le_bias); the row g_reconnect_50 is listed.
