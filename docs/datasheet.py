@@ -100,8 +100,9 @@ FLOW_FIGURES = {
     "unconstrained": "Unconstrained endpoints",
 }
 
-MODEL_FILES = [f"{kind}_{part}_{setting}.raw" for kind in ("transistor", "model") for part in ("ac", "noise")
-               for setting in ("200", "50")] + ["transistor_wake.raw", "model_wake.raw", "compression.csv"]
+MODEL_FILES = ([f"{kind}_ac_{setting}.raw" for kind in ("transistor", "model") for setting in ("200", "50")]
+               + [f"{kind}_noise_{setting}_{setting}.raw" for kind in ("transistor", "model") for setting in ("200", "50")]
+               + ["transistor_wake.raw", "model_wake.raw", "compression.csv"])
 
 WAKE_LABELS = {"wake_200_clk_us": "200 Ohm, CLK 50 MHz", "wake_200_noclk_us": "200 Ohm, CLK stopped",
                "wake_50_clk_us": "50 Ohm, CLK 50 MHz", "wake_50_noclk_us": "50 Ohm, CLK stopped"}

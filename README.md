@@ -37,48 +37,52 @@ again with S1 still open, so S1 recloses onto the level that G held.
 ## Results
 
 Every figure below comes from CI's `signoff run signoff/lucidecho.toml` (`bash .ci/run` on a
-clean clone of the commit "Datasheet generator from a named sign-off run", with an empty HOME,
-16 minutes), which ended SIGNOFF PASS. The stage and the feedback bank are drawn and simulated
-extracted (capacitance only); le_bias, le_ota and le_hold are schematics. Every transistor
-figure is therefore "extracted core": the drawn cells extracted, the rest schematic. The model
-rows are the Verilog-A model's, fitted by the model bench to that same core at each corner; the
-flow rows are the routed controller's at the flow's slow and fast Liberty corners. "-" is a
-corner where the row is not bound and was not run. Wake, power and start run the whole circuit
-with the controller's RTL in d_cosim, and the sleep bench runs its gate netlist on the kit's
-cells.
+clean clone of the commit "Power bench starts VDDS at 0.7 V and the sleep bench at reltol
+5e-5", with an empty HOME: 14 min wall, 70 CPU-min on 8 cores), which ended SIGNOFF OPEN: every
+row that fails is in `signoff/pending`. That run's own datasheet step failed on the model
+bench's renamed noise records; the generator was mended and `docs/datasheet.md` made from that
+same run. The stage and the feedback bank are simulated extracted (capacitance only), with the
+routes between them as estimated loads; le_bias, le_ota and le_hold are schematics, so every
+transistor figure is "extracted". The model rows are the Verilog-A model's, fitted to that core
+at each corner. "-" is a corner where the row is not bound.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| gain, 200 Ohm (dB) | 18 to 22 | 20.76 | 20.76 | 20.23 | 20.53 |
-| gain, 50 Ohm (dB) | 18 to 22 | 20.53 | 20.69 | 20.34 | 20.32 |
-| flatness 1 to 20 MHz, 200 Ohm (dB) | 1.0 | 0.46 | 0.59 | 0.50 | 0.31 |
-| flatness 1 to 20 MHz, 50 Ohm (dB) | 1.0 | 0.05 | 0.06 | 0.05 | 0.03 |
-| NF at 5 MHz, 200 Ohm (dB) | 3.5 (stretch 3.0) | 2.56 | 2.52 | 3.08 | 2.75 |
-| NF at 5 MHz, 50 Ohm (dB) | 5.0 | 3.58 | 3.49 | 4.26 | 3.90 |
-| worst S11 1 to 20 MHz, 200 Ohm (dB) | -10 | -24.0 | -20.6 | -20.3 | -23.3 |
-| worst S11 1 to 20 MHz, 50 Ohm (dB) | -10 | -30.3 | -27.9 | -25.3 | -24.9 |
-| wake after 50 us of sleep, 200 Ohm (us) | 2.0 | 0.016 | 0.016 | 0.018 | 0.015 |
-| wake after 50 us of sleep, 50 Ohm (us) | 2.0 | 0.010 | 0.010 | 1.40 | 0.010 |
-| wake with CLK stopped, 200 Ohm (us) | 2.0 (own row) | 0.016 | 0.016 | 0.018 | 0.015 |
-| quiescent offset before sleep, 200 / 50 Ohm (mV) | 5 (own rows) | 0.20 / 0.02 | 0.44 / 0.02 | 0.31 / 0.01 | 0.24 / 0.02 |
-| gain before sleep against small-signal, 200 / 50 Ohm (dB) | 0.2 (own rows) | 0.006 / 0.000 | 0.014 / 0.000 | 0.007 / 0.000 | 0.001 / 0.000 |
-| G drift over a sleep, after the entry step (mV) | 1.0 (own row) | 0.32 | 0.21 | 0.21 | 0.46 |
-| VDDS change over a sleep, 200 / 50 Ohm (mV) | 3 (own rows) | 0.000 / 0.000 | 0.000 / 0.000 | 0.001 / 0.001 | 0.004 / 0.003 |
-| sleep current, CLK at 50 MHz, 200 Ohm (uA) | 5.0 at ff_hot | - | - | - | 1.46 |
-| active power, 50 Ohm (mW) | 3.0 at tt | 1.87 | - | - | - |
-| saturation margin of MN and MP (mV) | 0 at ss_cold | - | 202 | - | - |
-| feedback switch Ron, 200 Ohm (% of RF) | 5 | 1.06 | 1.60 | 1.37 | 0.92 |
-| feedback switch Ron, 50 Ohm (% of RF) | 5 | 1.35 | 2.32 | 2.00 | 1.05 |
-| phase margin, shunt-feedback loop (deg) | 45 | 166.9 | 157.3 | 150.3 | 164.9 |
-| phase margin, replica loop (deg) | 45 | 82.0 | 84.3 | 84.0 | 79.3 |
-| replica loop DC gain, worse setting (dB) | 30 (own row) | 40.4 | 38.1 | 35.1 | 38.3 |
-| bias start-up (us) | 2.0 | 0.32 | 0.36 | 0.25 | 0.26 |
-| gain over 16 mismatch samples, 200 / 50 Ohm (dB) | 18 to 22 | 20.43 to 21.09 / 20.32 to 20.65 | - | - | - |
-| controller bench failures, reset unknowns | 0, 0 | 0, 0 | - | - | - |
-| model against transistors, gain at 5 MHz, worse setting (dB) | 0.5 | 0.004 | 0.005 | 0.005 | 0.003 |
-| model's gain at 5 MHz, 200 / 50 Ohm (dB) | 18 to 22 (own rows) | 20.76 / 20.53 | 20.76 / 20.69 | 20.23 / 20.33 | 20.52 / 20.32 |
-| model's output 1 dB compression at 5 MHz, worse setting (mVpp) | 300 (stretch) | 466 | 626 | 462 | 248 |
-| controller routed: violations, setup / hold slack (ns), check_setup items | 0, at least 0 / 0, 0 | 0, 4.951 / 0.020, 0 | - | - | - |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | ss_hot_bcs |
+|---|---|---|---|---|---|---|
+| gain, 200 Ohm (dB) | 18 to 22 | 20.78 | 20.78 | 20.26 | 20.55 | 20.83 |
+| gain, 50 Ohm (dB) | 18 to 22 | 20.53 | 20.69 | 20.34 | 20.32 | 20.54 |
+| flatness 1 to 20 MHz, 200 Ohm (dB) | 1.0 | 0.47 | 0.60 | 0.51 | 0.32 | 0.37 |
+| flatness 1 to 20 MHz, 50 Ohm (dB) | 1.0 | 0.05 | 0.06 | 0.06 | 0.03 | 0.04 |
+| NF at 5 MHz, 200 Ohm (dB) | 3.5 (stretch 3.0) | 2.56 | 2.51 | 3.07 | 2.74 | 2.82 |
+| NF at 5 MHz, 50 Ohm (dB) | 5.0 | 3.58 | 3.49 | 4.26 | 3.90 | 4.08 |
+| worst S11 1 to 20 MHz, 200 Ohm (dB) | -10 | -23.8 | -20.6 | -20.3 | -23.1 | -21.9 |
+| worst S11 1 to 20 MHz, 50 Ohm (dB) | -10 | -30.2 | -27.8 | -25.3 | -24.9 | -24.3 |
+| wake, 200 Ohm, worse of CLK 50 MHz and stopped (us) | 2.0 | 0.014 | 0.013 | 0.015 | 0.013 | 0.013 |
+| wake, 50 Ohm, worse of CLK 50 MHz and stopped (us) | 2.0 | 0.005 | 0.010 | 0.010 | 0.005 | 0.010 |
+| G's move after S1 recloses, 200 Ohm (mV) | 1.0 (own row) | 0.31 | 0.22 | 0.21 | 0.33 | 0.20 |
+| G's move after S1 recloses, 50 Ohm (mV) | 1.0 (own row) | 2.89 | 10.71 | 11.36 | 2.51 | 21.25 |
+| quiescent offset before sleep, 200 Ohm (mV) | 5 (own row) | 0.18 | 0.15 | 0.36 | 0.09 | 0.31 |
+| quiescent offset before sleep, 50 Ohm (mV) | 5 (own row) | 0.02 | 0.34 | 0.53 | 0.12 | 0.62 |
+| gain before sleep against the copy, 200 Ohm (dB) | 0.2 (own row) | 0.000 | 0.000 | 0.000 | 0.002 | 0.000 |
+| gain before sleep against the copy, 50 Ohm (dB) | 0.2 (own row) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| G drift over the sleep (mV) | 1.0 (own row) | 0.23 | 0.14 | 0.13 | 0.34 | 0.10 |
+| VDDS change over the sleep, 200 Ohm (mV) | 3 (own row) | 0.000 | 0.000 | 0.001 | 0.004 | 0.001 |
+| VDDS change over the sleep, 50 Ohm (mV) | 3 (own row) | 0.000 | 0.000 | 0.001 | 0.003 | 0.001 |
+| sleep current, CLK at 50 MHz, worse setting (uA) | 5.0 at ff_hot | - | - | - | 1.94 | - |
+| active power, 50 Ohm (mW) | 3.0 at tt | 1.93 | - | - | - | - |
+| saturation margin of MN and MP (mV) | 0 at ss_cold | - | 202 | - | - | - |
+| feedback switch Ron, 200 Ohm (% of RF) | 5 | 1.06 | 1.60 | 1.37 | 0.92 | 1.74 |
+| feedback switch Ron, 50 Ohm (% of RF) | 5 | 1.35 | 2.32 | 2.00 | 1.05 | 2.73 |
+| phase margin, shunt-feedback loop (deg) | 45 | 166.9 | 157.3 | 150.3 | 164.8 | 158.1 |
+| phase margin, replica loop, S1 closed and open (deg) | 45 | 64.9 | 66.8 | 67.8 | 63.9 | 72.2 |
+| replica loop DC gain, worse setting (dB) | 30 (own row) | 42.9 | 41.7 | 40.3 | 35.3 | 34.6 |
+| bias start-up (us) | 2.0 | 0.42 | 0.47 | 0.34 | 0.34 | 0.08 |
+| model against transistors, gain at 5 MHz (dB) | 0.5 | 0.004 | 0.005 | 0.004 | 0.003 | 0.003 |
+| model against transistors, NF from 100 Ohm (dB) | 0.2 (own row) | 0.007 | 0.004 | 0.006 | 0.013 | 0.006 |
+| model's output 1 dB compression (mVpp) | 300 (stretch) | 466 | 626 | 462 | 247 | 473 |
+
+Controller (schematic RTL and the routed netlist, one corner): bench failures 0, reset unknowns
+0, on the routed netlist 0 and 0; the routed block has 0 violations, setup slack 4.96 ns and
+hold slack 0.038 ns (helper's flow run). Gain over 16 mismatch samples at tt: see the datasheet.
 
 The drawn cells' own sign-off (same CI run) ended SIGNOFF PASS for both: `signoff/le_stage.toml`
 (DRC, LVS, pex; main-to-replica current ratio read from the supply currents, within 7.6 to 8.4
@@ -100,8 +104,8 @@ stopped; each wake row is the worse of the two. S1 recloses 1.24 us after EN wit
 hold G's largest move in the 5 us after S1 recloses to 1 mV; they cover the warm wakes only.
 In the 50 Ohm setting with CLK at 50 MHz, G moves by more than that, as the bias core, loaded by
 the tripled IREF_LOOP units, has not settled 1.24 us after EN; that row is listed
-(notes/le_bias.md). The gain itself is back within 0.5 dB long before. Right after EN, OUT steps by up to 98 mV
-(200 Ohm) and 126 mV (50 Ohm) for some tens of ns (information figures out_kick_*).
+(notes/le_bias.md). The gain itself is back within 0.5 dB long before. Right after EN, OUT steps by some tens of mV for some tens of ns (information figures out_kick_*
+in the datasheet).
 
 The model (`model/lucidecho.va`, OpenVAF) is a shunt-feedback stage in equations: a gain with
 two poles behind an output R and C, RF (with its own thermal noise) and CF from IN to OUT with
