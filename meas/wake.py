@@ -226,7 +226,7 @@ def wake_time(path, tone, vdd, tolerance_db=0.5, pin_name="v(pin)", out_name="v(
     Each tone is held in the phase it had before the sleep, so a slow level and a fast gain
     part can be told apart within a period. The figure is the first knot read in the band
     for good; a knot where no fit fits counts as outside."""
-    knots, signed, end = gain_error(path, tone, vdd, tolerance_db, pin_name, out_name, window, reference)
+    knots, signed, record_end = gain_error(path, tone, vdd, tolerance_db, pin_name, out_name, window, reference)
     error = np.abs(signed)
     unread = np.isnan(signed)
     if np.all(unread):
@@ -244,7 +244,7 @@ def wake_time(path, tone, vdd, tolerance_db=0.5, pin_name="v(pin)", out_name="v(
         return knots[0], False
     last = unsettled[-1]
     if last == knots.size - 1:
-        return end, True
+        return record_end, True
     if unread[last]:
         return knots[last + 1], False
     # crossing between the last knot outside and the first inside

@@ -32,15 +32,15 @@ extracted core. 'no value' is a run that gave none.
 
 | corner | case | wake (us) | S1 closes (us after EN) | G after S1 (mV) | OUT at EN (mV) |
 |---|---|---|---|---|---|
-| tt | 200 to 50 Ohm in sleep, CLK 50 MHz | 29000000.000 | 0.001 | 67.48 | 34 |
+| tt | 200 to 50 Ohm in sleep, CLK 50 MHz | 49.999 | 0.001 | 67.48 | 34 |
 | tt | 200 to 50 Ohm in sleep, CLK stopped | 49.801 | 0.001 | 55.92 | 36 |
-| tt | 50 to 200 Ohm in sleep, CLK 50 MHz | 30000000.000 | 0.001 | 47.38 | 45 |
+| tt | 50 to 200 Ohm in sleep, CLK 50 MHz | 49.999 | 0.001 | 47.38 | 45 |
 | tt | 50 to 200 Ohm in sleep, CLK stopped | 7.600 | 0.001 | 50.31 | 33 |
 | ss_cold | 200 to 50 Ohm in sleep, CLK 50 MHz | no value | no value | no value | no value |
 | ss_cold | 200 to 50 Ohm in sleep, CLK stopped | no value | no value | no value | no value |
 | ss_cold | 50 to 200 Ohm in sleep, CLK 50 MHz | no value | no value | no value | no value |
 | ss_cold | 50 to 200 Ohm in sleep, CLK stopped | no value | no value | no value | no value |
-| ss_hot | 200 to 50 Ohm in sleep, CLK 50 MHz | 29000000.000 | 0.001 | 89.30 | 28 |
+| ss_hot | 200 to 50 Ohm in sleep, CLK 50 MHz | 49.999 | 0.001 | 89.30 | 28 |
 | ss_hot | 200 to 50 Ohm in sleep, CLK stopped | 49.902 | 0.001 | 72.21 | 31 |
 | ss_hot | 50 to 200 Ohm in sleep, CLK 50 MHz | 49.993 | 0.001 | 67.38 | 35 |
 | ss_hot | 50 to 200 Ohm in sleep, CLK stopped | 0.010 | 0.001 | 79.35 | 33 |
