@@ -33,6 +33,9 @@ cw_out out vss 26f
 cw_in_out pin out 0.2f
 cw_g g vss 20f
 cw_gr vmr_gate vss 10f
+* With S1 open G has no DC path. 100 MOhm to OTA_OUT gives it the held level within 0.6 mV
+* at 85 C; 1 TOhm left G 0.2 V high on junction leakage and gmin, 1 GOhm 5 mV.
+rtie g ota_out 1e8
 
 * probes: ota_out -> vmr_gate (the replica headers' gate GR), bank_in -> pin
 vprobe_g ota_out vmr_gate dc 0 ac {inject_g}
@@ -43,6 +46,8 @@ iprobe_in 0 bank_in dc 0 ac 0
 .control
 let pm_loop = vector(2)
 let pm_open = vector(2)
+let pm_closed = vector(2)
+let g_tie = vector(2)
 let vdd_now = vdd
 let pm_stage = vector(2)
 let gain_loop = vector(2)
@@ -69,6 +74,10 @@ while setting < 2
     alter iprobe_g acmag=0
     alter vprobe_in acmag=0
     alter iprobe_in acmag=0
+    op
+    if hold = 1
+      let g_tie[setting] = 1000*(v(g) - v(ota_out))
+    end
     ac dec 20 10 1e9
     let va = v(ota_out)
     let ia = i(vprobe_g)
@@ -105,6 +114,7 @@ while setting < 2
     end
     if hold = 0
       let gain_loop[setting] = tl_db[0]
+      let pm_closed[setting] = margin
       let pm_loop[setting] = margin
     else
       let pm_open[setting] = margin
@@ -169,6 +179,8 @@ while setting < 2
   let setting = setting + 1
 end
 
+let pm_loop_closed_200_deg = pm_closed[0]
+let pm_loop_closed_50_deg = pm_closed[1]
 let pm_loop_open_200_deg = pm_open[0]
 let pm_loop_open_50_deg = pm_open[1]
 let pm_loop_200_deg = pm_loop[0]
@@ -184,7 +196,10 @@ let stage_loop_10hz_50_db = gain_stage[1]
 let stage_loop_5mhz_200_db = band_stage[0]
 let stage_loop_5mhz_50_db = band_stage[1]
 let loop_gain_db = vecmin(gain_loop)
-print pm_loop_200_deg pm_loop_50_deg pm_loop_open_200_deg pm_loop_open_50_deg pm_stage_200_deg pm_stage_50_deg
+let g_tie_200_mv = g_tie[0]
+let g_tie_50_mv = g_tie[1]
+print pm_loop_200_deg pm_loop_50_deg pm_loop_closed_200_deg pm_loop_closed_50_deg
+print pm_loop_open_200_deg pm_loop_open_50_deg pm_stage_200_deg pm_stage_50_deg g_tie_200_mv g_tie_50_mv
 print loop_gain_200_db loop_gain_50_db stage_loop_10hz_200_db stage_loop_10hz_50_db
 print stage_loop_5mhz_200_db stage_loop_5mhz_50_db
 print pm_loop_deg pm_stage_deg loop_gain_db

@@ -1,0 +1,42 @@
+# VDDS after a setting change: the chosen fix
+
+## The case
+SEL may change while the amplifier sleeps. The stage's own current differs fivefold between
+the settings, so VDDS, the inverter's supply on its 100 nF, sits 180 mV (tt), 230 mV (ff_hot)
+and 235 mV (ss_hot_bcs) apart in the two settings (headroom bench: 0.644 / 0.824 V at tt,
+0.514 / 0.744 V at ff_hot, 0.694 / 0.929 V at ss_hot_bcs). G is nearly the same in both
+settings (0.411 / 0.416 V at tt), because MHW is sized with MH for the fivefold current, so
+the header supplies the new setting's current from the held G at once. What it can't do is
+move 18 to 23.5 nC on the 100 nF: from 200 to 50 Ohm its surplus of about 1.1 mA slews VDDS
+at 11 to 13 mV/us, and from 50 to 200 Ohm VDDS decays through the stage over tens of
+microseconds. The gain follows VDDS, so the wake takes 7.6 to over 50 us.
+
+## The fix: a slew assist for a wake into a changed setting
+A new leaf, le_slew, between VDD, VSS and the VDDS pin:
+- a comparator of VDDS against the replica's rail VDDR (a new le_stage pin). The replica is
+  self-biased at the new setting's current through its own header on GR, so VDDR is the
+  VDDS that the new setting needs. It settles as fast as the replica loop does, that is as
+  fast as VREF (the bias fix of the same work);
+- an sg13_hv PMOS pull-up from VDD to VDDS and an NMOS pull-down from VDDS to VSS, each
+  about 20 mA at the worst corner, so 235 mV on 100 nF takes about 1.2 us;
+- both pulls, and the comparator's own current, on only while SLEW is high. SLEW comes from
+  le_ctrl: high from RUN's rise until S1 recloses, on a wake whose setting differs from the
+  one the amplifier went to sleep in; low in sleep, after reset and on every warm wake.
+While SLEW is high the comparator switches one pull or the other, so VDDS follows VDDR with
+a ripple of a few mV (20 mA for a 10 ns decision on 100 nF is 2 mV). The pull gates switch
+in 10 to 20 ns so that the bypass's 1 nH sees a slow di/dt. When SLEW falls the header,
+now at the new setting's current, holds VDDS where the assist left it.
+
+## Why not the switched inverter sections
+Sections switched with SEL at equal current density keep VDDS the same in both settings,
+but the drawn stage would have to be redrawn as sections with series switches in its signal
+path or gate switches on IN, the idle sections add C_in at 200 Ohm (S11 and NF), and the
+50 Ohm current would fall with its gm and the matched gain. The assist adds a block beside
+a drawn stage that keeps its sizes, and costs nothing in normal operation.
+
+## Open for the review
+Headroom of the comparator over 0.51 to 0.93 V at ss_cold and ff_hot; leakage of the off
+pulls onto VDDS and from VDD in sleep (the sleep row at ff_hot, VDDS's 3 mV hold); the
+comparator's kickback onto VDDR and so onto the replica loop; the limit cycle with the
+bypass's 1 nH and 20 mOhm; noise (the off pulls on VDDS, which the 100 nF shorts); a warm
+wake, in which SLEW stays low.
