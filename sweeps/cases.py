@@ -11,11 +11,15 @@ WAKE_UNITS = {
     "wake_10mhz": [("a", "200 Ohm, CLK 10 MHz", "wake_200_10mhz_us"),
                    ("b", "50 Ohm, CLK 10 MHz", "wake_50_10mhz_us"),
                    ("c", "200 Ohm, CLK 20 MHz", "wake_200_20mhz_us"),
-                   ("d", "50 Ohm, CLK 20 MHz", "wake_50_20mhz_us")],
-    "wake_setting": [("a", "200 to 50 Ohm in sleep, CLK 50 MHz", "wake_to50_clk_us"),
-                     ("b", "200 to 50 Ohm in sleep, CLK stopped", "wake_to50_noclk_us"),
-                     ("c", "50 to 200 Ohm in sleep, CLK 50 MHz", "wake_to200_clk_us"),
-                     ("d", "50 to 200 Ohm in sleep, CLK stopped", "wake_to200_noclk_us")],
+                   ("d", "50 Ohm, CLK 20 MHz", "wake_50_20mhz_us"),
+                   ("e", "200 Ohm, CLK 40 MHz", "wake_200_40mhz_us"),
+                   ("f", "50 Ohm, CLK 40 MHz", "wake_50_40mhz_us")],
+    "wake_setting": [("a", "200 to 50 Ohm in sleep, CLK stopped", "wake_to50_noclk_us"),
+                     ("b", "50 to 200 Ohm in sleep, CLK stopped", "wake_to200_noclk_us"),
+                     ("c", "200 to 50 Ohm in sleep, CLK 10 MHz", "wake_to50_10mhz_us"),
+                     ("d", "50 to 200 Ohm in sleep, CLK 10 MHz", "wake_to200_10mhz_us"),
+                     ("e", "200 to 50 Ohm in sleep, CLK 20 MHz", "wake_to50_20mhz_us"),
+                     ("f", "50 to 200 Ohm in sleep, CLK 20 MHz", "wake_to200_20mhz_us")],
 }
 
 
@@ -36,18 +40,28 @@ def cell(values, name, form="{:.3f}"):
     return form.format(values[name]) if name in values else "no value"
 
 
+def bank(values, unit):
+    """The bank's setting after the wake from its three control levels."""
+    state = tuple(values.get(f"{name}_{unit}") for name in ("s200", "s50", "msel"))
+    if None in state:
+        return "no value"
+    return {(1, 0, 0): "200 Ohm", (0, 1, 1): "50 Ohm"}.get(state, "S200 %g, S50 %g, MSEL %g" % state)
+
+
 def wake_tables(runs):
     out = []
     for bench, units in WAKE_UNITS.items():
         out += [f"## {bench}", "",
-                "| corner | case | wake (us) | S1 closes (us after EN) | G after S1 (mV) | OUT at EN (mV) |",
-                "|---|---|---|---|---|---|"]
+                "| corner | case | wake (us) | S1 closes (us after EN) | G after S1 (mV) | OUT at EN (mV) "
+                "| VDDS against the copy 2 us after EN (mV) | bank after the wake |",
+                "|---|---|---|---|---|---|---|---|"]
         for corner in CORNERS:
             values = figures(runs / f"{bench}_{corner}" / "spec" / bench / corner)
             for unit, words, wake in units:
                 out.append(f"| {corner} | {words} | {cell(values, wake)} | "
                            f"{cell(values, f'track_{unit}_us')} | {cell(values, f'g_reconnect_{unit}_mv', '{:.2f}')} | "
-                           f"{cell(values, f'out_kick_{unit}_mv', '{:.0f}')} |")
+                           f"{cell(values, f'out_kick_{unit}_mv', '{:.0f}')} | "
+                           f"{cell(values, f'vdds_gap_{unit}_mv', '{:.1f}')} | {bank(values, unit)} |")
         out.append("")
     return out
 

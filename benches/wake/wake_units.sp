@@ -1,6 +1,6 @@
-* Four amplifiers through one 50 us sleep: the circuit and its figures
+* Six amplifiers through one 50 us sleep: the circuit and its figures
 * The including deck sets the tone (at the source, from t_tone, after the stops below), the
-* times t_sleep, t_wake, t_end, t_clock and t_change, and for each unit u (a to d): rs_before_u and rs_after_u (source, Ohm),
+* times t_sleep, t_wake, t_end, t_clock and t_change, and for each unit u (a to f): rs_before_u and rs_after_u (source, Ohm),
 * sel_before_u and sel_after_u (SEL, changed at t_change), clk_u (1: CLK runs from t_clock at
 * clk_period_u, from 5 us after the sleep's entry to 5 us before the wake stopped; 0: stopped
 * after the setup burst).
@@ -11,9 +11,12 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .csparam vdd={vdd} t_sleep={t_sleep} t_wake={t_wake} t_end={t_end} t_change={t_change}
-.csparam sel_before_a={sel_before_a} sel_before_b={sel_before_b} sel_before_c={sel_before_c} sel_before_d={sel_before_d}
-.csparam sel_after_a={sel_after_a} sel_after_b={sel_after_b} sel_after_c={sel_after_c} sel_after_d={sel_after_d}
-.csparam rs_after_a={rs_after_a} rs_after_b={rs_after_b} rs_after_c={rs_after_c} rs_after_d={rs_after_d}
+.csparam sel_before_a={sel_before_a} sel_before_b={sel_before_b} sel_before_c={sel_before_c}
+.csparam sel_before_d={sel_before_d} sel_before_e={sel_before_e} sel_before_f={sel_before_f}
+.csparam sel_after_a={sel_after_a} sel_after_b={sel_after_b} sel_after_c={sel_after_c}
+.csparam sel_after_d={sel_after_d} sel_after_e={sel_after_e} sel_after_f={sel_after_f}
+.csparam rs_after_a={rs_after_a} rs_after_b={rs_after_b} rs_after_c={rs_after_c}
+.csparam rs_after_d={rs_after_d} rs_after_e={rs_after_e} rs_after_f={rs_after_f}
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -31,10 +34,10 @@ vclock_setup clk_setup 0 pulse(0 {vdd} 10n 1n 1n 9n 20n 100)
 
 * the units: source and fixture from their far-end DC sources, SEL and CLK through 50 Ohm
 .subckt wake_unit level bypass return en rst_n clk_setup vdd vss pin out vdds run track s200 s50
-+ msel bias_ok clk sel rs=200 sel_before=0 sel_after=0 clk_on=1 clk_period=20n
++ msel slew bias_ok clk sel rs=200 sel_before=0 sel_after=0 clk_on=1 clk_period=20n
 vtone src level dc 0 sin(0 {tone} 5e6 {t_tone})
 xfixture src drv pin out vdds vdd vss return bypass le_fixture_core rs={rs}
-xcore pin out vdd vss vdds run track s200 s50 msel bias_ok lucidecho_core
+xcore pin out vdd vss vdds run track s200 s50 msel slew bias_ok lucidecho_core
 * CLK around the sleep's entry and from 5 us before the wake; its edges set the time steps
 vclock_entry clk_entry clk_setup pulse(0 {vdd*clk_on} {t_clock} 1n 1n {clk_period/2-1n} {clk_period}
 + {floor((t_sleep+5u-t_clock)/clk_period)})
@@ -47,32 +50,46 @@ rselect sel_src sel 50
 vlevel_a level_a 0 dc 0
 vbypass_a bypass_a 0 dc 0
 vreturn_a return_a 0 dc {0.2*vdd}
-xu_a level_a bypass_a return_a en rst_n clk_setup vdd vss pin_a out_a vdds_a run_a track_a s200_a
-+ s50_a msel_a bias_ok_a clk_a sel_a wake_unit rs={rs_before_a} sel_before={sel_before_a}
-+ sel_after={sel_after_a} clk_on={clk_a} clk_period={clk_period_a}
+xu_a level_a bypass_a return_a en rst_n clk_setup vdd vss pin_a out_a vdds_a run_a track_a
++ s200_a s50_a msel_a slew_a bias_ok_a clk_a sel_a wake_unit rs={rs_before_a}
++ sel_before={sel_before_a} sel_after={sel_after_a} clk_on={clk_a} clk_period={clk_period_a}
 vlevel_b level_b 0 dc 0
 vbypass_b bypass_b 0 dc 0
 vreturn_b return_b 0 dc {0.2*vdd}
-xu_b level_b bypass_b return_b en rst_n clk_setup vdd vss pin_b out_b vdds_b run_b track_b s200_b
-+ s50_b msel_b bias_ok_b clk_b sel_b wake_unit rs={rs_before_b} sel_before={sel_before_b}
-+ sel_after={sel_after_b} clk_on={clk_b} clk_period={clk_period_b}
+xu_b level_b bypass_b return_b en rst_n clk_setup vdd vss pin_b out_b vdds_b run_b track_b
++ s200_b s50_b msel_b slew_b bias_ok_b clk_b sel_b wake_unit rs={rs_before_b}
++ sel_before={sel_before_b} sel_after={sel_after_b} clk_on={clk_b} clk_period={clk_period_b}
 vlevel_c level_c 0 dc 0
 vbypass_c bypass_c 0 dc 0
 vreturn_c return_c 0 dc {0.2*vdd}
-xu_c level_c bypass_c return_c en rst_n clk_setup vdd vss pin_c out_c vdds_c run_c track_c s200_c
-+ s50_c msel_c bias_ok_c clk_c sel_c wake_unit rs={rs_before_c} sel_before={sel_before_c}
-+ sel_after={sel_after_c} clk_on={clk_c} clk_period={clk_period_c}
+xu_c level_c bypass_c return_c en rst_n clk_setup vdd vss pin_c out_c vdds_c run_c track_c
++ s200_c s50_c msel_c slew_c bias_ok_c clk_c sel_c wake_unit rs={rs_before_c}
++ sel_before={sel_before_c} sel_after={sel_after_c} clk_on={clk_c} clk_period={clk_period_c}
 vlevel_d level_d 0 dc 0
 vbypass_d bypass_d 0 dc 0
 vreturn_d return_d 0 dc {0.2*vdd}
-xu_d level_d bypass_d return_d en rst_n clk_setup vdd vss pin_d out_d vdds_d run_d track_d s200_d
-+ s50_d msel_d bias_ok_d clk_d sel_d wake_unit rs={rs_before_d} sel_before={sel_before_d}
-+ sel_after={sel_after_d} clk_on={clk_d} clk_period={clk_period_d}
+xu_d level_d bypass_d return_d en rst_n clk_setup vdd vss pin_d out_d vdds_d run_d track_d
++ s200_d s50_d msel_d slew_d bias_ok_d clk_d sel_d wake_unit rs={rs_before_d}
++ sel_before={sel_before_d} sel_after={sel_after_d} clk_on={clk_d} clk_period={clk_period_d}
+vlevel_e level_e 0 dc 0
+vbypass_e bypass_e 0 dc 0
+vreturn_e return_e 0 dc {0.2*vdd}
+xu_e level_e bypass_e return_e en rst_n clk_setup vdd vss pin_e out_e vdds_e run_e track_e
++ s200_e s50_e msel_e slew_e bias_ok_e clk_e sel_e wake_unit rs={rs_before_e}
++ sel_before={sel_before_e} sel_after={sel_after_e} clk_on={clk_e} clk_period={clk_period_e}
+vlevel_f level_f 0 dc 0
+vbypass_f bypass_f 0 dc 0
+vreturn_f return_f 0 dc {0.2*vdd}
+xu_f level_f bypass_f return_f en rst_n clk_setup vdd vss pin_f out_f vdds_f run_f track_f
++ s200_f s50_f msel_f slew_f bias_ok_f clk_f sel_f wake_unit rs={rs_before_f}
++ sel_before={sel_before_f} sel_after={sel_after_f} clk_on={clk_f} clk_period={clk_period_f}
 
-xcontrol clk_a rst_n en sel_a bias_ok_a run_a track_a s200_a s50_a msel_a ready_a
-+ clk_b rst_n en sel_b bias_ok_b run_b track_b s200_b s50_b msel_b ready_b
-+ clk_c rst_n en sel_c bias_ok_c run_c track_c s200_c s50_c msel_c ready_c
-+ clk_d rst_n en sel_d bias_ok_d run_d track_d s200_d s50_d msel_d ready_d vdd vss le_ctrl_units
+xcontrol clk_a rst_n en sel_a bias_ok_a run_a track_a s200_a s50_a msel_a ready_a slew_a
++ clk_b rst_n en sel_b bias_ok_b run_b track_b s200_b s50_b msel_b ready_b slew_b
++ clk_c rst_n en sel_c bias_ok_c run_c track_c s200_c s50_c msel_c ready_c slew_c
++ clk_d rst_n en sel_d bias_ok_d run_d track_d s200_d s50_d msel_d ready_d slew_d
++ clk_e rst_n en sel_e bias_ok_e run_e track_e s200_e s50_e msel_e ready_e slew_e
++ clk_f rst_n en sel_f bias_ok_f run_f track_f s200_f s50_f msel_f ready_f slew_f vdd vss le_ctrl_units
 
 * quiescent references: le_analog awake with static controls, one a setting, each from its
 * own source and with the same tone
@@ -80,10 +97,10 @@ vsupply_ref vdd_ref 0 {vdd}
 vtone_ref src_ref 0 dc 0 sin(0 {tone} 5e6 {t_tone})
 xref200_fixture src_ref drv_ref200 pin_ref200 out_ref200 vdds_ref200 vdd_ref 0 le_fixture rs=200
 xref200 pin_ref200 out_ref200 vdd_ref 0 vdds_ref200 on200 off200 on200 on200 off200 on200 off200
-+ off200 bias_ok_ref200 le_analog
++ off200 off200 on200 bias_ok_ref200 le_analog
 xref50_fixture src_ref drv_ref50 pin_ref50 out_ref50 vdds_ref50 vdd_ref 0 le_fixture rs=50
 xref50 pin_ref50 out_ref50 vdd_ref 0 vdds_ref50 on50 off50 off50 on50 off50 off50 on50 on50
-+ bias_ok_ref50 le_analog
++ off50 on50 bias_ok_ref50 le_analog
 von on_level 0 {vdd}
 voff off_level 0 0
 ron200 on_level on200 100
@@ -92,10 +109,11 @@ ron50 on_level on50 100
 roff50 off_level off50 100
 
 .control
-save v(en) v(pin_a) v(out_a) v(pin_b) v(out_b) v(pin_c) v(out_c) v(pin_d) v(out_d)
-save v(xu_a.drv) v(xu_b.drv) v(xu_c.drv) v(xu_d.drv) v(vdds_a) v(vdds_b) v(vdds_c) v(vdds_d)
-save v(xu_a.xcore.track) v(xu_b.xcore.track) v(xu_c.xcore.track) v(xu_d.xcore.track)
-save v(xu_a.xcore.xanalog.g) v(xu_b.xcore.xanalog.g) v(xu_c.xcore.xanalog.g) v(xu_d.xcore.xanalog.g)
+foreach u a b c d e f
+  save v(pin_{$u}) v(out_{$u}) v(xu_{$u}.drv) v(vdds_{$u}) v(xu_{$u}.xcore.track) v(xu_{$u}.xcore.xanalog.g)
+  save v(s200_{$u}) v(s50_{$u}) v(msel_{$u}) v(slew_{$u})
+end
+save v(en)
 save v(pin_ref200) v(out_ref200) v(vdds_ref200) v(pin_ref50) v(out_ref50) v(vdds_ref50)
 
 * Quiescent start: at 8 us the far ends of source, bypass and load return step so that the
@@ -108,7 +126,7 @@ let stops = vector(3)
 let stops[0] = 8u
 let stops[1] = 13u
 let stops[2] = t_change + 0.5u
-foreach u a b c d
+foreach u a b c d e f
   let bypass_{$u} = 0
   let return_{$u} = 0
 end
@@ -118,7 +136,7 @@ stop when time > $&next
 tran 2n $&t_end 0 9.9n
 while k < 3
   let last = length(time) - 1
-  foreach u a b c d
+  foreach u a b c d e f
     if k < 2
       let setting = sel_before_{$u}
       if setting = 0
@@ -159,12 +177,14 @@ if time[length(time) - 1] < t_end - 0.01u
   echo "wake: the transient ended early"
   quit 1
 end
-write wake.raw v(en) v(pin_a) v(out_a) v(pin_b) v(out_b) v(pin_c) v(out_c) v(pin_d) v(out_d) v(pin_ref200) v(out_ref200) v(pin_ref50) v(out_ref50)
+write wake.raw v(en) v(pin_a) v(out_a) v(pin_b) v(out_b) v(pin_c) v(out_c) v(pin_d) v(out_d)
++ v(pin_e) v(out_e) v(pin_f) v(out_f) v(pin_ref200) v(out_ref200) v(pin_ref50) v(out_ref50)
 
 * before the sleep: gain from the tone against the copy's over 5 periods (sine and cosine
 * sums on a 2 ns grid); OUT less the copy's OUT, whose tone cancels, for the kick at EN
 set tranplot = $curplot
-linearize v(pin_a) v(out_a) v(pin_b) v(out_b) v(pin_c) v(out_c) v(pin_d) v(out_d) v(pin_ref200) v(out_ref200) v(pin_ref50) v(out_ref50)
+linearize v(pin_a) v(out_a) v(pin_b) v(out_b) v(pin_c) v(out_c) v(pin_d) v(out_d) v(pin_e) v(out_e)
++ v(pin_f) v(out_f) v(pin_ref200) v(out_ref200) v(pin_ref50) v(out_ref50)
 set evenplot = $curplot
 let sine = sin(2*pi*5e6*time)
 let cosine = cos(2*pi*5e6*time)
@@ -173,7 +193,7 @@ let last = first + 499
 let kick_first = floor(t_wake/2n + 0.5)
 let s_part = sine[first,last]
 let c_part = cosine[first,last]
-foreach u a b c d
+foreach u a b c d e f
   let setting = sel_before_{$u}
   if setting = 0
     let pin_copy = v(pin_ref200)[first,last]
@@ -208,8 +228,10 @@ let t_from = t_sleep - 1.2u
 let t_to = t_sleep - 0.2u
 let settled = t_sleep + 1u
 let finish = t_wake - 0.01u
+let finish_awake = t_end - 0.05u
+let awake_2us = t_wake + 2u
 let half = vdd/2
-foreach u a b c d
+foreach u a b c d e f
   meas tran pin_avg avg v(pin_{$u}) from=$&t_from to=$&t_to
   meas tran out_avg avg v(out_{$u}) from=$&t_from to=$&t_to
   let q_{$u}_mv = 1000*abs(pin_avg - out_avg)
@@ -226,7 +248,12 @@ foreach u a b c d
   meas tran vdds_end find v(vdds_{$u}) at=$&finish
   let g_drift_{$u}_mv = 1000*abs(g_end - g_settled)
   let vdds_drift_{$u}_mv = 1000*abs(vdds_end - vdds_settled)
+  let track_rise = 0
   meas tran track_rise when v(xu_{$u}.xcore.track)=$&half rise=1 td=$&t_wake
+  if track_rise < t_wake
+    echo "wake: S1 never recloses in unit $u"
+    let track_rise = t_end - 5u
+  end
   let track_{$u}_us = (track_rise - t_wake)*1e6
   let closing = track_rise - 5n
   let after = track_rise + 5u
@@ -237,18 +264,39 @@ foreach u a b c d
   if g_closing - g_low > g_high - g_closing
     let g_reconnect_{$u}_mv = 1000*(g_low - g_closing)
   end
+
+  * bank after the wake, as logic levels; VDDS against the copy in the new setting 2 us
+  * after EN
+  foreach bit s200 s50 msel
+    meas tran level find v({$bit}_{$u}) at=$&finish_awake
+    let {$bit}_{$u} = level gt half
+  end
+  meas tran vdds_awake find v(vdds_{$u}) at=$&awake_2us
+  let setting = sel_after_{$u}
+  if setting = 0
+    meas tran vdds_copy find v(vdds_ref200) at=$&awake_2us
+  else
+    meas tran vdds_copy find v(vdds_ref50) at=$&awake_2us
+  end
+  let vdds_gap_{$u}_mv = 1000*(vdds_awake - vdds_copy)
 end
-let drifts = vector(4)
+let drifts = vector(6)
 let drifts[0] = g_drift_a_mv
 let drifts[1] = g_drift_b_mv
 let drifts[2] = g_drift_c_mv
 let drifts[3] = g_drift_d_mv
+let drifts[4] = g_drift_e_mv
+let drifts[5] = g_drift_f_mv
 let g_drift_mv = vecmax(drifts)
-print gain_before_a_db gain_before_b_db gain_before_c_db gain_before_d_db
-print q_a_mv q_b_mv q_c_mv q_d_mv gain_gap_a_db gain_gap_b_db gain_gap_c_db gain_gap_d_db
-print g_drift_a_mv g_drift_b_mv g_drift_c_mv g_drift_d_mv g_drift_mv
-print vdds_drift_a_mv vdds_drift_b_mv vdds_drift_c_mv vdds_drift_d_mv
-print g_reconnect_a_mv g_reconnect_b_mv g_reconnect_c_mv g_reconnect_d_mv
-print track_a_us track_b_us track_c_us track_d_us
-print out_kick_a_mv out_kick_b_mv out_kick_c_mv out_kick_d_mv
+print gain_before_a_db gain_before_b_db gain_before_c_db gain_before_d_db gain_before_e_db gain_before_f_db
+print q_a_mv q_b_mv q_c_mv q_d_mv q_e_mv q_f_mv
+print gain_gap_a_db gain_gap_b_db gain_gap_c_db gain_gap_d_db gain_gap_e_db gain_gap_f_db
+print g_drift_a_mv g_drift_b_mv g_drift_c_mv g_drift_d_mv g_drift_e_mv g_drift_f_mv g_drift_mv
+print vdds_drift_a_mv vdds_drift_b_mv vdds_drift_c_mv vdds_drift_d_mv vdds_drift_e_mv vdds_drift_f_mv
+print g_reconnect_a_mv g_reconnect_b_mv g_reconnect_c_mv g_reconnect_d_mv g_reconnect_e_mv g_reconnect_f_mv
+print track_a_us track_b_us track_c_us track_d_us track_e_us track_f_us
+print out_kick_a_mv out_kick_b_mv out_kick_c_mv out_kick_d_mv out_kick_e_mv out_kick_f_mv
+print vdds_gap_a_mv vdds_gap_b_mv vdds_gap_c_mv vdds_gap_d_mv vdds_gap_e_mv vdds_gap_f_mv
+print s200_a s50_a msel_a s200_b s50_b msel_b s200_c s50_c msel_c
+print s200_d s50_d msel_d s200_e s50_e msel_e s200_f s50_f msel_f
 .endc

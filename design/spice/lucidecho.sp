@@ -3,12 +3,12 @@
 
 .subckt lucidecho IN OUT VDD VSS VDDS EN SEL CLK RST_N READY
 xctrl CLK RST_N EN SEL BIAS_OK RUN_L TRACK_L S200 S50 MSEL READY VDD VSS le_ctrl
-xcore IN OUT VDD VSS VDDS RUN_L TRACK_L S200 S50 MSEL BIAS_OK lucidecho_core
+xcore IN OUT VDD VSS VDDS RUN_L TRACK_L S200 S50 MSEL SLEW_L BIAS_OK lucidecho_core
 .ends lucidecho
 
 * le_analog with the drivers of its control bits
-.subckt lucidecho_core IN OUT VDD VSS VDDS RUN_L TRACK_L S200 S50 MSEL BIAS_OK
-xanalog IN OUT VDD VSS VDDS RUN RUN_B WIDE_B TRACK TRACK_B S200 S50 MSEL BIAS_OK le_analog
+.subckt lucidecho_core IN OUT VDD VSS VDDS RUN_L TRACK_L S200 S50 MSEL SLEW_L BIAS_OK
+xanalog IN OUT VDD VSS VDDS RUN RUN_B WIDE_B TRACK TRACK_B S200 S50 MSEL SLEW SLEW_B BIAS_OK le_analog
 
 * hold switch drive, short path
 xtrack_b TRACK_B TRACK_L VDD VSS sg13g2_inv_4
@@ -18,6 +18,10 @@ xtrack TRACK TRACK_B VDD VSS sg13g2_inv_4
 xrun_dly RUN_D RUN_L VDD VSS sg13g2_dlygate4sd3_1
 xrun_b RUN_B RUN_D VDD VSS sg13g2_inv_4
 xrun RUN RUN_B VDD VSS sg13g2_inv_4
+
+* slew assist enable
+xslew_b SLEW_B SLEW_L VDD VSS sg13g2_inv_2
+xslew SLEW SLEW_B VDD VSS sg13g2_inv_2
 
 * wide header section: awake in the 50 Ohm setting
 xwide_b WIDE_B RUN_D MSEL VDD VSS sg13g2_nand2_2
