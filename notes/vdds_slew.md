@@ -40,3 +40,34 @@ pulls onto VDDS and from VDD in sleep (the sleep row at ff_hot, VDDS's 3 mV hold
 comparator's kickback onto VDDR and so onto the replica loop; the limit cycle with the
 bypass's 1 nH and 20 mOhm; noise (the off pulls on VDDS, which the 100 nF shorts); a warm
 wake, in which SLEW stays low.
+
+## After the review
+A reviewer with no part in the proposal ran scratch decks of it outside the project (extracted
+stage and bank, an ideal comparator with 10 ns delay, kit devices for the pulls, S1 open). Its
+findings, with what was changed:
+- VDDR is no reference at the wake. In sleep the OTA parks OTA_OUT, which is now the replica
+  headers' gate, at 0.69 to 0.82 V; at RUN the replica collapses (VDDR 0.28 V at tt, below
+  zero at ss_hot_bcs) and is within 5 mV of its level only 1.5 to 2.3 us after RUN. The assist
+  then first pulls VDDS the wrong way: 28 mV short at tt and 265 mV at ss_hot_bcs after a
+  1.2 us window. Changed: le_slew carries its own 1/40 copy of the stage branch, its headers on
+  the held G with a wide section on WIDE_B, powered only while SLEW is high. Its rail settles
+  in tens of ns, and since G is nearly the same in both settings it is the new setting's VDDS.
+- A window that ends when S1 recloses (1.2 us at CLK 50 MHz) leaves no margin. Changed: SLEW
+  stays high until the next sleep, and le_slew ends its pull at the first crossing.
+- Switched pulls sized for 20 mA at ss carry 70 / 42 mA at ff_hot, and bang-bang around the
+  reference rings at 35 to 50 MHz through the bypass's 1 nH (-23 to +13 mV on the die side).
+  Changed: one direction latched after a blanking time, one crossing, then off; the pulls'
+  current bounded over the corners and their gate edges slowed.
+- The comparator's common mode (0.51 to 0.93 V) fits neither a plain lv NMOS pair with a
+  mirror load nor a PMOS pair; a continuous-time comparator avoids kickback.
+- SLEW comes from the controller's record of the setting, not from the measured error, so a
+  reset with SEL changed, or a sleep a few us after a setting change while awake, wakes with
+  VDDS off and no assist. Not changed: a wake after reset is a cold start (G holds no level),
+  and the datasheet states both cases.
+- Held: VDDR equals VDDS at DC (0.05 uV at tt); sleep leakage of the pulls at ff_hot 29 nA
+  from VDD and 0.14 uA from VDDS (0.07 mV over 50 us); noise in normal operation negligible.
+The reviewer judged the switched inverter sections the better choice for the wake row, since
+they remove the move, and pointed out that they keep C_in and the 50 Ohm current as they are.
+Their cost is the 200 Ohm gm at equal current density (gm/ID 21 today against 14), about a
+third, which the 200 Ohm NF (0.2 to 0.5 dB of margin) may not afford, and a redrawn stage.
+The assist was kept for this change; the sections stay the alternative if it misses.
