@@ -32,7 +32,7 @@ PENDING = ROOT / "signoff" / "pending"
 TEXT = ROOT / "docs" / "datasheet_text.md"
 RTL = ROOT / "rtl" / "le_ctrl.sv"
 DOCS = ROOT / "docs"
-LEAVES = ["le_stage", "le_fbbank", "le_bias", "le_ota", "le_hold"]
+LEAVES = ["le_stage", "le_fbbank", "le_bias", "le_ota", "le_hold", "le_slew"]
 PLOTS = ["gain", "s11", "nf", "wake", "mismatch", "model", "compression"]
 
 # figures of command benches come from no transistor netlist of their own
@@ -62,6 +62,8 @@ INFORMATION = [
     ("stab", "pm_loop_50_deg", "Phase margin, replica loop, 50 Ohm"),
     ("stab", "loop_gain_200_db", "Replica loop DC gain, 200 Ohm"),
     ("stab", "loop_gain_50_db", "Replica loop DC gain, 50 Ohm"),
+    ("stab", "pm_loop_closed_200_deg", "Phase margin, replica loop with S1 closed, 200 Ohm"),
+    ("stab", "pm_loop_closed_50_deg", "Phase margin, replica loop with S1 closed, 50 Ohm"),
     ("stab", "pm_loop_open_200_deg", "Phase margin, replica loop with S1 open, 200 Ohm"),
     ("stab", "pm_loop_open_50_deg", "Phase margin, replica loop with S1 open, 50 Ohm"),
     ("wake", "gain_before_a_db", "Gain from the tone before the sleep, 200 Ohm"),
@@ -72,6 +74,16 @@ INFORMATION = [
     ("wake", "track_d_us", "S1 recloses after EN, 50 Ohm, CLK stopped (BIAS_OK)"),
     ("wake", "out_kick_200_mv", "OUT's largest step in the 200 ns after EN rises, 200 Ohm, against its level before the sleep"),
     ("wake", "out_kick_50_mv", "OUT's largest step in the 200 ns after EN rises, 50 Ohm, against its level before the sleep"),
+    ("wake", "track_e_us", "S1 recloses after EN, 50 to 200 Ohm in sleep, CLK at 50 MHz"),
+    ("wake", "track_f_us", "S1 recloses after EN, 200 to 50 Ohm in sleep, CLK at 50 MHz"),
+    ("wake", "wake_change_200_us", "Wake into 200 Ohm after SEL changed in sleep, CLK at 50 MHz"),
+    ("wake", "wake_change_50_us", "Wake into 50 Ohm after SEL changed in sleep, CLK at 50 MHz"),
+    ("wake", "vdds_change_200_mv", "VDDS against its level in the new setting 2 us after EN, into 200 Ohm"),
+    ("wake", "vdds_change_50_mv", "VDDS against its level in the new setting 2 us after EN, into 50 Ohm"),
+    ("wake", "g_change_200_mv", "G's move in the 5 us after S1 recloses, into 200 Ohm (onto the new setting's level)"),
+    ("wake", "g_change_50_mv", "G's move in the 5 us after S1 recloses, into 50 Ohm (onto the new setting's level)"),
+    ("wake", "bank_change_200", "Bank in the new setting after the wake into 200 Ohm (1 yes)"),
+    ("wake", "bank_change_50", "Bank in the new setting after the wake into 50 Ohm (1 yes)"),
     ("start", "ramp_start_us", "Bias start from the end of the 10 us supply ramp (0 if settled during it)"),
     ("start", "edge_start_us", "Bias start from the EN edge"),
     ("power", "vdds_settling_mv", "VDDS change over the 10 us of the power reading"),
@@ -105,7 +117,9 @@ MODEL_FILES = ([f"{kind}_ac_{setting}.raw" for kind in ("transistor", "model") f
                + ["transistor_wake.raw", "model_wake.raw", "compression.csv"])
 
 WAKE_LABELS = {"wake_200_clk_us": "200 Ohm, CLK 50 MHz", "wake_200_noclk_us": "200 Ohm, CLK stopped",
-               "wake_50_clk_us": "50 Ohm, CLK 50 MHz", "wake_50_noclk_us": "50 Ohm, CLK stopped"}
+               "wake_50_clk_us": "50 Ohm, CLK 50 MHz", "wake_50_noclk_us": "50 Ohm, CLK stopped",
+               "wake_change_200_us": "50 to 200 Ohm in sleep, CLK 50 MHz",
+               "wake_change_50_us": "200 to 50 Ohm in sleep, CLK 50 MHz"}
 WAKE_SHOWN_US = 10.0       # the whole record after the wake
 WAKE_CLIP_DB = 3.0
 
@@ -331,6 +345,12 @@ def post_figures(benches, bench, fields):
     if any(len(parts) != fields for parts in found):
         raise DatasheetError(f"the post script of bench {bench} has figures of another form: {post}")
     return found
+
+
+def post_references(benches, bench):
+    """The --reference 'name=pin:out' pairs of a bench's post script, by figure name."""
+    post = benches.get(bench, {}).get("post", "")
+    return {name: [pin, out] for name, pin, out in re.findall(r"--reference '(\w+)=([^:']+):([^']+)'", post)}
 
 
 # tables
@@ -581,17 +601,20 @@ class Plots:
 
     def wake(self):
         figures = post_figures(self.benches, "wake", 4)
+        references = post_references(self.benches, "wake")
         points = self.corners_that_ran("wake", "wake", [figure[0] for figure in figures])
         if not figures or not points:
             return None
         rows = 2 if len(figures) > 2 else 1
+        rows = 3 if len(figures) > 4 else rows
         columns = math.ceil(len(figures) / rows)
         figure, axes = plt.subplots(rows, columns, figsize=(6, 4.5), sharex=True, sharey=True, squeeze=False)
         for axis, (figure_name, file, pin, output) in zip(axes.flat, figures):
             for folder, corner in points:
                 try:
                     times, error, _ = gain_error(folder / file, 5e6, float(self.corners[corner]["vdd"]),
-                                                 pin_name=pin, out_name=output)
+                                                 pin_name=pin, out_name=output,
+                                                 reference=references.get(figure_name))
                 except MeasError as problem:
                     raise DatasheetError(str(problem)) from problem
                 shown = times <= WAKE_SHOWN_US * 1e-6
@@ -784,10 +807,12 @@ def timing(counts, run):
     text = (f"The reconnect timer T_TRACK counts {reconnect} CLK cycles, {reconnect / 50:.2g} us at the 50 MHz "
             f"maximum and {reconnect / 10:.2g} us at 10 MHz, and the bias's start signal can end it earlier. "
             f"A setting change while awake keeps both feedback switches on for {overlap} CLK cycles.")
-    noclk = [value for place, _, value in run.values.get("wake_noclk", [])]
+    noclk = [run.printed(folder).get(name) for folder, _ in run.corner_folders("wake")
+             for name in ("wake_200_noclk_us", "wake_50_noclk_us")]
+    noclk = [value for value in noclk if value is not None]
     if noclk:
-        text += (f" With CLK stopped, the wake in the 200 Ohm setting took {number_text(min(noclk))} to "
-                 f"{number_text(max(noclk))} us over the corners of the wake bench.")
+        text += (f" With CLK stopped, the wake took {number_text(min(noclk))} to "
+                 f"{number_text(max(noclk))} us over both settings and the corners of the wake bench.")
     else:
         text += " The wake with CLK stopped is not in this run."
     return text
