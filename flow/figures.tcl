@@ -7,16 +7,23 @@ set ::clock_tree_built 1
 read_sdc $::env(LE_CTRL_SDC)
 read_spef $results/6_final.spef
 
-# every driver annotated
+set block [ord::get_db_block]
+
+# every driver on a net annotated; the bank flip-flops' Q_N pins drive no net
 sta::redirect_string_begin
-report_parasitic_annotation
+report_parasitic_annotation -report_unannotated
 set annotation [sta::redirect_string_end]
-if {![regexp {Found 0 unannotated drivers} $annotation]
-    || ![regexp {Found 0 partially unannotated drivers} $annotation]} {
+if {![regexp {Found 0 partially unannotated drivers} $annotation]
+    || ![regexp {Found (\d+) unannotated drivers\.\n(.*?)Found } $annotation -> count listed]} {
   error "SPEF does not cover every net: $annotation"
 }
-
-set block [ord::get_db_block]
+foreach pin $listed {
+  lassign [split $pin /] name term
+  set iterm [[$block findInst $name] findITerm $term]
+  if {[$iterm getNet] ne "NULL"} {
+    error "SPEF does not cover every net: $pin unannotated"
+  }
+}
 proc pins_of {net} {
   set names {}
   foreach iterm [$net getITerms] {
@@ -57,6 +64,22 @@ dict for {name pins} $nets {
   if {$found ne $expected} {
     error "sleep gate: gate_awake.$name reaches $found, not $expected"
   }
+}
+
+# the record's delay as in rtl/le_ctrl.sv, and the bank on the kit's set and clear flip-flop
+set entry_cells {
+  entry.hold sg13g2_dlygate4sd3_1  entry.record sg13g2_dfrbpq_1  bank_msel sg13g2_sdfbbp_1
+  bank_s200 sg13g2_sdfbbp_1  bank_s50 sg13g2_sdfbbp_1
+}
+dict for {name master} $entry_cells {
+  set inst [$block findInst $name]
+  if {$inst eq "NULL" || [[$inst getMaster] getName] ne $master} {
+    error "$name is not one $master"
+  }
+}
+set delayed [pins_of [$block findNet entry.asleep_late]]
+if {$delayed ne {entry.after/B entry.hold/X}} {
+  error "entry.asleep_late reaches $delayed, not entry.after/B and entry.hold/X"
 }
 
 # every supply pin on VDD or VSS (global_connect skips dont_touch cells)

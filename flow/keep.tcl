@@ -14,3 +14,6 @@ set_dont_touch [get_nets gate_awake.*]
 # that they keep their cells and nets.
 set_dont_touch [get_cells {gate_awake.front gate_awake.wake gate_awake.spacer gate_awake.window gate_awake.gate
   gate_awake.settle}]
+# the delay between the record of the setting and the bank's load in sleep (a buffer to the
+# flow, which would remove it); its input is not on RUN
+set_dont_touch [get_cells entry.hold]

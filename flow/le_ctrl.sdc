@@ -26,13 +26,16 @@ set_input_delay -clock CLK -min 0.1 $inputs
 set_load 0.26 [get_ports s50]
 set_load 0.07 [get_ports s200]
 # cell inputs in lucidecho and le_bias
-set_load 0.02 [get_ports {run track msel ready}]
+set_load 0.02 [get_ports {run track msel ready slew}]
 set_output_delay -clock CLK -max 2.0 [all_outputs]
 set_output_delay -clock CLK -min 0.0 [all_outputs]
 
-# The latch behind EN (wake_cold, open while RUN = EN and RST_N is low) is clocked by RUN,
-# which has no relation to CLK. A clock on its enable pin times its data against the wake edge.
-create_clock -name RUN -period 20.0 [get_pins {wake_cold$_DLATCH_N_/GATE_N}]
+# The latches behind EN (wake_cold and changed, open while RUN = EN and RST_N is low) are
+# clocked by RUN, which has no relation to CLK. A clock on their enable pins times their data
+# against the wake edge.
+create_clock -name RUN -period 20.0 [get_pins {wake_cold$_DLATCH_N_/GATE_N changed$_DLATCH_N_/GATE_N}]
+# The record of the setting at the sleep's entry takes msel as RUN falls: ENTRY rises then.
+create_clock -name ENTRY -period 20.0 -waveform {10.0 20.0} [get_pins entry.record/CLK]
 
 # Asynchronous inputs: EN, SEL, RST_N (flip-flop clears) and BIAS_OK reach every load within
 # half a period from the pin, their 2 ns outside delay included, so all the flip-flops that
@@ -42,16 +45,23 @@ set_max_delay -ignore_clock_latency 10.0 -from $inputs
 # no hold or removal relation to CLK
 set_false_path -hold -from $inputs
 
-# Into the RUN latch: cold and msel stand still while it is open (the clock is gated off in
-# sleep), and they must settle within half a period of their last edge before the wake.
-set_max_delay -ignore_clock_latency 10.0 -from [get_clocks CLK] -to [get_clocks RUN]
-# no hold relation between CLK and RUN
-set_false_path -hold -from [get_clocks CLK] -to [get_clocks RUN]
-# Out of the RUN latch: wake_cold changes only in sleep, with linked held clear by the wake
-# state, which reads it two CLK edges after the wake at the earliest.
-set_max_delay -ignore_clock_latency 10.0 -from [get_clocks RUN] -to [get_clocks CLK]
-# no hold relation between RUN and CLK
-set_false_path -hold -from [get_clocks RUN] -to [get_clocks CLK]
+# Into the RUN latches and the record: cold and msel stand still while the latches are open
+# (the clock is gated off in sleep, the bank's load waits a delay cell after RUN falls), and
+# they must settle within half a period of their last edge before the wake or the sleep.
+set_max_delay -ignore_clock_latency 10.0 -from [get_clocks CLK] -to [get_clocks {RUN ENTRY}]
+# no hold relation between CLK and RUN or ENTRY
+set_false_path -hold -from [get_clocks CLK] -to [get_clocks {RUN ENTRY}]
+# Out of the RUN latches: they change only in sleep, with linked held clear by the wake state,
+# which reads wake_cold two CLK edges after the wake at the earliest; changed reaches slew
+# alone. Through the open latch, the record reaches slew as well.
+set_max_delay -ignore_clock_latency 10.0 -from [get_clocks {RUN ENTRY}] -to [get_clocks CLK]
+# no hold relation between RUN or ENTRY and CLK
+set_false_path -hold -from [get_clocks {RUN ENTRY}] -to [get_clocks CLK]
+# From the record into the changed latch, open from the same RUN fall: as for the other
+# inputs of the latch, settled within half a period (else the clock relation makes a path
+# that borrows time at zero slack).
+set_max_delay -ignore_clock_latency 10.0 -from [get_clocks ENTRY] -to [get_clocks RUN]
+set_false_path -hold -from [get_clocks ENTRY] -to [get_clocks RUN]
 
 # The sleep gate's loops (held enable, rest, then wake and front or window, back to the latch
 # hold) are cut where the timer cuts them (report_disabled_edges): the held enable into rest.

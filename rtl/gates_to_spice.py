@@ -13,7 +13,7 @@ import os
 import re
 import sys
 
-PORTS = ["clk", "rst_n", "en", "sel", "bias_ok", "run", "track", "s200", "s50", "msel", "ready"]
+PORTS = ["clk", "rst_n", "en", "sel", "bias_ok", "run", "track", "s200", "s50", "msel", "ready", "slew"]
 SUPPLIES = ["VDD", "VSS"]
 TIE = {"0": ("sg13g2_tielo", "L_LO"), "1": ("sg13g2_tiehi", "L_HI")}
 OUTPUT_BUFFER = "sg13g2_buf_1"

@@ -1,10 +1,11 @@
 `timescale 1ns/1ps
 // Controller of the LucidEcho amplifier. EN switches the power path (run) and opens the hold
-// switch (track) without the clock; on a warm wake the hold switch recloses when a 60-cycle
-// reconnect timer (1.2 us at 50 MHz) runs out or BIAS_OK rises, and after a reset or a
-// setting changed in sleep it recloses together with run. A setting change while awake turns
-// the new feedback switch on and the old one off four cycles later; the clock is gated off in
-// sleep and once awake and settled.
+// switch (track) without the clock. In sleep and reset the bank and MSEL follow SEL at once,
+// loaded through their flip-flops' set and clear; awake, a change turns the new feedback
+// switch on and the old one off four cycles later. The hold switch recloses with run after a
+// reset, otherwise when a 60-cycle reconnect timer (1.2 us at 50 MHz) runs out or BIAS_OK
+// rises; on a wake into a setting other than the one at the sleep's entry, slew is high until
+// then. The clock is gated off in sleep and once awake and settled.
 module le_ctrl (
     input  logic clk,
     input  logic rst_n,
@@ -16,7 +17,8 @@ module le_ctrl (
     output logic s200,
     output logic s50,
     output logic msel,
-    output logic ready
+    output logic ready,
+    output logic slew
 );
 
   localparam int ReconnectCycles = 60;  // 1.2 us at the 50 MHz maximum
@@ -30,36 +32,53 @@ module le_ctrl (
   logic bias_meta, bias_sync;
   logic cold;                           // from reset to the first clocked wake
   logic wake_cold;                      // this wake recloses the hold switch at once
+  logic changed;                        // this wake is into another setting
   logic linked;                         // hold switch reclosed
   logic [5:0] reconnect;
   logic [1:0] overlap;                  // cycles since the make
   logic both;                           // both feedback switches on
+  logic single;                         // one switch on, msel its setting
+  logic load;                           // bank follows SEL (sleep and reset)
+  logic entry_setting;                  // msel at the sleep's entry
+  logic msel_next, s200_next, s50_next;
   logic reset_n;                        // rst_n to the flip-flops
+  logic start_n;                        // low before time zero's inputs settle
   logic wake_n;                         // low in sleep and reset
 
 `ifdef SYNTHESIS
   assign reset_n = rst_n;
+  assign start_n = 1'b1;
 `else
   // d_cosim sets the inputs before time zero, so a reset held from the start makes no edge:
-  // reset_n starts high and takes rst_n after 1 ps.
+  // reset_n starts high and takes rst_n after 1 ps, and the bank's load starts low.
   logic power_up = 1'b1;
   initial #0.001 power_up = 1'b0;
   assign reset_n = rst_n | power_up;
+  assign start_n = ~power_up;
 `endif
 
   assign run = en & rst_n;
   assign wake_n = en & reset_n;
 
-  // Transparent in sleep, frozen by the wake: the setting is compared with the pin because
-  // the wake may come with the clock stopped.
+  // The bank's load and the record of the setting at the sleep's entry
+  le_ctrl_sleep_entry entry (
+      .run(run), .msel(msel), .reset_n(reset_n), .start_n(start_n), .load(load),
+      .setting(entry_setting));
+
+  // Transparent in sleep, frozen by the wake, which may come with the clock stopped. In sleep
+  // msel is SEL, so a change and change back within one sleep is a warm wake.
   always_latch
-    if (!run) wake_cold = cold | (sel ^ msel);
+    if (!run) wake_cold = cold;
+  always_latch
+    if (!run) changed = ~cold & (msel ^ entry_setting);
 
   assign track = run & (linked | wake_cold | bias_ok);
   assign both = s200 & s50;
-  assign ready = track & ~both & ~(sel ^ msel);
+  assign single = (s200 ^ s50) & ~(s50 ^ msel);
+  assign ready = track & single & ~(sel ^ msel);
+  assign slew = run & changed & ~track;
 
-  assign busy = ~awake | ~linked | cold | both | (sel_sync ^ msel);
+  assign busy = ~awake | ~linked | cold | ~single | (sel_sync ^ msel);
 
   // In sleep only gate_awake sees CLK, through one AND whose output stands still; gate_busy
   // hangs on its output.
@@ -95,27 +114,80 @@ module le_ctrl (
     else {sel_sync, sel_meta} <= {sel_meta, sel};
 
   // Make before break; a change during the overlap waits for the break. The overlap is
-  // counted while both switches are on and wraps to zero at the break.
-  always_ff @(posedge clock_busy or negedge reset_n)
-    if (!reset_n) begin
-      s200 <= 1'b1;
-      s50 <= 1'b0;
-      msel <= 1'b0;
-      overlap <= '0;
-    end else if (awake) begin
+  // counted while both switches are on and wraps to zero at the break; a sleep clears it.
+  // SEL moving at EN's rise, against its setup or hold, may leave the loaded bank in any
+  // state, none on included: any bank but a single switch matching msel is remade.
+  always_comb begin
+    msel_next = msel;
+    s200_next = s200;
+    s50_next = s50;
+    if (awake) begin
       if (both) begin
-        overlap <= overlap + 2'd1;
         if (overlap == 2'(OverlapCycles - 1)) begin
-          s200 <= ~msel;
-          s50 <= msel;
+          s200_next = ~msel;
+          s50_next = msel;
         end
-      end else if (sel_sync != msel) begin
-        msel <= sel_sync;
-        s200 <= 1'b1;
-        s50 <= 1'b1;
+      end else if (sel_sync != msel || !single) begin
+        msel_next = sel_sync;
+        s200_next = 1'b1;
+        s50_next = 1'b1;
       end
     end
+  end
 
+  always_ff @(posedge clock_busy or negedge wake_n)
+    if (!wake_n) overlap <= '0;
+    else if (awake && both) overlap <= overlap + 2'd1;
+
+  // The bank's flip-flops: while `load` is high their set or clear holds them at SEL's
+  // setting, so the bank follows SEL without a clock and keeps the setting on the wake. The
+  // kit's only flip-flop with both is the scan cell sg13g2_sdfbbp_1, its scan input off.
+`ifdef SYNTHESIS
+  sg13g2_sdfbbp_1 bank_msel (
+      .Q(msel), .Q_N(), .CLK(clock_busy), .D(msel_next), .SCD(1'b0), .SCE(1'b0),
+      .SET_B(~(load & sel)), .RESET_B(~(load & ~sel)));
+  sg13g2_sdfbbp_1 bank_s200 (
+      .Q(s200), .Q_N(), .CLK(clock_busy), .D(s200_next), .SCD(1'b0), .SCE(1'b0),
+      .SET_B(~(load & ~sel)), .RESET_B(~(load & sel)));
+  sg13g2_sdfbbp_1 bank_s50 (
+      .Q(s50), .Q_N(), .CLK(clock_busy), .D(s50_next), .SCD(1'b0), .SCE(1'b0),
+      .SET_B(~(load & sel)), .RESET_B(~(load & ~sel)));
+`else
+  logic load_high, load_low;
+  assign load_high = load & sel;
+  assign load_low = load & ~sel;
+  always_ff @(posedge clock_busy or posedge load_high or posedge load_low)
+    if (load) {msel, s200, s50} <= {sel, ~sel, sel};
+    else {msel, s200, s50} <= {msel_next, s200_next, s50_next};
+`endif
+
+endmodule
+
+// Sleep's entry: `setting` takes msel as RUN falls (a flip-flop on RUN's fall, so nothing
+// moves at the wake), and the bank's load rises a delay cell later and falls with RUN. The
+// delay keeps msel still for the record's hold time: without it the load would move msel at
+// the same edge, and the record would take either setting.
+module le_ctrl_sleep_entry (
+    input  logic run,
+    input  logic msel,
+    input  logic reset_n,
+    input  logic start_n,
+    output logic load,
+    output logic setting
+);
+`ifdef SYNTHESIS
+  logic asleep, asleep_late;
+  sg13g2_inv_1 fall (.Y(asleep), .A(run));
+  sg13g2_dfrbpq_1 record (.Q(setting), .CLK(asleep), .D(msel), .RESET_B(reset_n));
+  sg13g2_dlygate4sd3_1 hold (.X(asleep_late), .A(asleep));
+  sg13g2_and2_1 after (.X(load), .A(asleep), .B(asleep_late));
+`else
+  // without the delay: the record's nonblocking assignment reads msel before the load moves it
+  assign load = ~run & start_n;
+  always_ff @(negedge run or negedge reset_n)
+    if (!reset_n) setting <= 1'b0;
+    else setting <= msel;
+`endif
 endmodule
 
 // Integrated clock gate: the kit's sg13g2_lgcp_1 in synthesis, its function otherwise.

@@ -1,10 +1,11 @@
 `timescale 1ns/1ps
 // Unknown and random inputs, then an asynchronous reset: every output must be known in
-// reset and on every clock of the 300 cycles after it, in each of 20 trials.
+// reset and on every clock of the 300 cycles after it, in each of 20 trials. In reset the
+// bank and MSEL follow SEL, so they are unknown only while SEL is.
 module le_ctrl_reset_tb;
 
   logic clk, rst_n, en, sel, bias_ok;
-  logic run, track, s200, s50, msel, ready;
+  logic run, track, s200, s50, msel, ready, slew;
 
   le_ctrl dut (.*);
 
@@ -12,10 +13,13 @@ module le_ctrl_reset_tb;
   int seed = 7;
 
   task automatic check(input string when);
-    if ((^{run, track, s200, s50, msel, ready}) === 1'bx) begin
+    logic sel_known;
+    sel_known = (^sel) !== 1'bx;
+    if ((^{run, track, ready, slew}) === 1'bx || (sel_known && (^{s200, s50, msel}) === 1'bx))
+    begin
       unknowns++;
-      $display("%t: unknown output %s (run %b track %b s200 %b s50 %b msel %b ready %b)",
-               $realtime, when, run, track, s200, s50, msel, ready);
+      $display("%t: unknown output %s (run %b track %b s200 %b s50 %b msel %b ready %b slew %b)",
+               $realtime, when, run, track, s200, s50, msel, ready, slew);
     end
   endtask
 

@@ -10,9 +10,10 @@ module le_ctrl_tb;
   localparam int SettleEdges = 12;       // synchroniser, make and break
   localparam int LinkEdges = 3;          // BIAS_OK synchroniser and the link
   localparam realtime PulseShortest = 9.9;  // half of CLK's 50 MHz period, less 0.1 ns
+  localparam realtime LoadDelay = 1.0;   // the bank follows SEL in sleep within this
 
   logic clk = 1'b0, rst_n = 1'b1, en = 1'b0, sel = 1'b0, bias_ok = 1'b0;
-  logic run, track, s200, s50, msel, ready;
+  logic run, track, s200, s50, msel, ready, slew;
 
   le_ctrl dut (.*);
 
@@ -41,14 +42,20 @@ module le_ctrl_tb;
   int failures = 0;
   task automatic fail(input string what);
     failures++;
-    $display("%t: FAIL %s (run %b track %b s200 %b s50 %b msel %b ready %b)", $realtime,
-             what, run, track, s200, s50, msel, ready);
+    $display("%t: FAIL %s (run %b track %b s200 %b s50 %b msel %b ready %b slew %b)",
+             $realtime, what, run, track, s200, s50, msel, ready, slew);
   endtask
 
-  // Reference model: the setting the bank must settle at, and whether the next wake is cold
+  // Reference model: the setting the bank must settle at, whether the next wake is cold, and
+  // whether it is into another setting than the one at the sleep's entry
   bit model_cold = 1'b1;       // a reset since the last clocked wake
-  bit model_setting = 1'b0;    // last setting settled while awake
+  bit model_setting = 1'b0;    // the bank's setting: SEL's at the wake, or settled while awake
+  bit model_entry = 1'b0;      // model_setting as the last sleep began
+  bit entry_race = 1'b0;       // SEL not yet applied as the sleep began: either record is right
   bit sel_race = 1'b0;         // SEL moves at EN's rise: either kind of wake is right
+  bit wake_changed = 1'b0;     // this wake is into another setting: slew until track
+  bit changed_awake = 1'b0;    // SEL moved since the wake (a make may follow)
+  int makes = 0;               // makes (both switches on) while awake
   int awake_edges = 0;         // clock edges since the wake
   int sel_edges = 0;           // awake clock edges since sel last moved
   int track_edges = 0;         // awake clock edges since track rose
@@ -56,7 +63,10 @@ module le_ctrl_tb;
   bit wake_is_cold;
 
   always @(negedge rst_n) model_cold = 1'b1;
-  always @(sel) sel_edges = 0;
+  always @(sel) begin
+    sel_edges = 0;
+    if (run) changed_awake = 1'b1;
+  end
 
   // Edges are counted before the flip-flops take them, so a change at edge N sees N
   always @(posedge clk) begin
@@ -66,7 +76,8 @@ module le_ctrl_tb;
       if (track) track_edges++;
       if (s200 & s50) begin
         both_edges++;
-        if (both_edges > OverlapCycles) fail("both switches on too long");
+        // a bank that SEL at EN's rise left mixed is remade after the wake synchroniser
+        if (both_edges > OverlapCycles && !sel_race) fail("both switches on too long");
       end
       if (awake_edges >= 3) model_cold = 1'b0;
       if (sel_edges >= SettleEdges) model_setting = sel;
@@ -74,10 +85,18 @@ module le_ctrl_tb;
     end
   end
 
-  // Wake: cold closes the hold switch with run, warm waits for the timer or BIAS_OK
+  // Wake: cold (after reset) closes the hold switch with run; warm and into another setting
+  // wait for the timer or BIAS_OK, the latter with slew high until then
+  always @(negedge run) begin
+    entry_race = sel != model_setting;
+    model_entry = model_setting;
+  end
   always @(posedge run) begin
     awake_edges = 0;
-    wake_is_cold = model_cold | (sel != model_setting);
+    wake_is_cold = model_cold;
+    wake_changed = !model_cold && sel != model_entry;
+    model_setting = sel;
+    changed_awake = sel_race;
     #0.05;
     if (sel_race) begin
       if (track !== (wake_is_cold | bias_ok) && track !== bias_ok) fail("track unknown");
@@ -98,24 +117,42 @@ module le_ctrl_tb;
   always @(negedge run) awake_edges = 0;
 
   // Pins that follow the others at once
-  always @(en, rst_n, sel, bias_ok, run, track, s200, s50, msel, ready) begin
+  always @(en, rst_n, sel, bias_ok, run, track, s200, s50, msel, ready, slew) begin
     #0.05;
     if (run !== (en & rst_n)) fail("run is not en & rst_n");
     if (!run && track !== 1'b0) fail("track in sleep");
     if (ready !== (run & track & (s200 ^ s50) & (s50 == sel))) fail("ready");
-    if (rst_n && {s200, s50} == 2'b00) fail("no feedback switch on");
-    if (rst_n && !(s200 & s50) && msel !== s50) fail("msel differs from the bank");
+    if (run && {s200, s50} == 2'b00) fail("no feedback switch on");
+    if (run && !(s200 & s50) && msel !== s50) fail("msel differs from the bank");
+    if (sel_race || entry_race) begin
+      if (slew !== 1'b0 && slew !== (run & ~track)) fail("slew");
+    end else if (slew !== (run & wake_changed & ~track)) begin
+      fail(wake_changed ? "slew not high from run until track" : "slew on a cold or warm wake");
+    end
   end
 
-  // Make before break: msel moves at the make, both switches on for the whole overlap
+  // In sleep and reset the bank and MSEL follow SEL, one feedback switch on
+  always @(run, sel, s200, s50, msel) begin
+    #(LoadDelay);
+    if (!run && {s200, s50, msel} !== {~sel, sel, sel}) fail("bank does not follow SEL in sleep");
+  end
+
+  // Make before break: msel moves at the make, both switches on for the whole overlap, and
+  // only after SEL moved awake (none after a wake into another setting)
   wire both = s200 & s50;
   always @(msel) begin
     #0.05;
-    if (rst_n && !(s200 & s50)) fail("msel moved outside a make");
+    if (run && !sel_race && !(s200 & s50)) fail("msel moved outside a make");
   end
-  always @(posedge both) both_edges = 0;
+  always @(posedge both) begin
+    both_edges = 0;
+    if (run) begin
+      makes++;
+      if (!changed_awake) fail("both switches on with no change awake");
+    end
+  end
   always @(negedge both)
-    if (rst_n && both_edges < OverlapCycles)
+    if (run && both_edges < OverlapCycles)
       fail($sformatf("both switches on for %0d clock edges only", both_edges));
 
   // Gated clocks: no high or low phase shorter than CLK's; a pulse cut by the reset reaches
@@ -133,7 +170,7 @@ module le_ctrl_tb;
   end
 
   // Clock gating: no gated clock edge and no flop change in sleep
-  int sleep_edges = 0, sleep_toggles = 0, busy_edges = 0, busy_before;
+  int sleep_edges = 0, sleep_toggles = 0, busy_edges = 0, busy_before, makes_before;
   realtime sleep_since = 0;
   always @(negedge run) sleep_since = $realtime;
   // an edge from CLK at the very moment of sleep still belongs to the wake (the routed gate
@@ -145,11 +182,12 @@ module le_ctrl_tb;
 `ifdef ROUTED
   `include "routed_flops.svh"
 `else
-  wire [15:0] flops = {dut.awake_meta, dut.awake, dut.sel_meta, dut.sel_sync, dut.bias_meta,
-                       dut.bias_sync, dut.cold, dut.linked, dut.reconnect, dut.overlap};
+  wire [16:0] flops = {dut.awake_meta, dut.awake, dut.sel_meta, dut.sel_sync, dut.bias_meta,
+                       dut.bias_sync, dut.cold, dut.linked, dut.reconnect, dut.overlap,
+                       dut.entry_setting};
 `endif
-  wire [2:0] bank = {dut.s200, dut.s50, dut.msel};
-  always @(flops, bank) if (!run && rst_n && $realtime > sleep_since) sleep_toggles++;
+  // the bank's three follow SEL in sleep and are checked at the pins
+  always @(flops) if (!run && rst_n && $realtime > sleep_since) sleep_toggles++;
 
   task automatic cycles(input int n);
     repeat (n) @(posedge clk);
@@ -199,7 +237,7 @@ module le_ctrl_tb;
     #1 rst_n = 1'b0;
     #100 rst_n = 1'b1;
     #100;
-    if ({run, track, s200, s50, msel, ready} !== 6'b001000) fail("state after reset");
+    if ({run, track, s200, s50, msel, ready, slew} !== 7'b0010000) fail("state after reset");
 
     // Cold wake after reset
     wake();
@@ -237,12 +275,18 @@ module le_ctrl_tb;
     clock_on = 1'b1;
     cycles(10);
 
-    // Setting changed in sleep: cold wake, then make before break to 50 Ohm
+    // Setting changed in sleep, CLK running: the bank follows at once, the wake recloses S1
+    // on the timer with slew high until then, and no overlap runs
     sleep_for(500);
+    makes_before = makes;
     sel = 1'b1;
     #500 wake();
-    cycles(SettleEdges);
-    expect_settled("at 50 Ohm after a cold wake");
+    #0.1;
+    if (!slew || track) fail("no slew at a wake into 50 Ohm");
+    cycles(ReconnectEdges + 4);
+    expect_settled("at 50 Ohm after a wake into it");
+    if (slew) fail("slew after the link");
+    if (makes != makes_before) fail("overlap on a setting changed in sleep");
 
     // Changes while awake, one inside the overlap
     #3;
@@ -261,13 +305,24 @@ module le_ctrl_tb;
     cycles(100);
     if (busy_edges != busy_before) fail("busy clock runs settled");
 
-    // Setting changed in sleep and back: warm wake
+    // Setting changed in sleep and back: warm wake (no slew, the timer), with CLK running and
+    // stopped
     sleep_for(300);
     sel = 1'b0;
     #300 sel = 1'b1;
     #300 wake();
     cycles(70);
     expect_settled("after a warm wake at 50 Ohm");
+    sleep_for(300);
+    clock_on = 1'b0;
+    sel = 1'b0;
+    #300 sel = 1'b1;
+    #300 wake();
+    #1400;
+    if (!track) fail("BIAS_OK wake after a change and back with CLK stopped");
+    expect_settled("after a change and back with CLK stopped");
+    clock_on = 1'b1;
+    cycles(10);
 
     // EN glitches: high ones in sleep, low ones awake
     sleep_for(500);
@@ -277,13 +332,14 @@ module le_ctrl_tb;
     expect_settled("after EN glitches in sleep");
     en_glitches(1'b0);
 
-    // SEL at the edges of its window around EN's rise (10 ns before: cold; after: warm, then
-    // a change awake), and at EN's rise itself, where either wake is right
+    // SEL at the edges of its window around EN's rise (10 ns before: a wake into the new
+    // setting; after: warm, then a change awake), and at EN's rise itself, where either wake
+    // is right
     sleep_for(300);
     @(posedge clk);
     #5 sel = ~sel;
     #10 en = 1'b1;
-    cycles(SettleEdges);
+    cycles(ReconnectEdges + 4);
     expect_settled("with SEL 10 ns before EN");
     sleep_for(300);
     @(posedge clk);
@@ -303,17 +359,28 @@ module le_ctrl_tb;
       expect_settled("with SEL moving at EN's rise");
     end
 
-    // Setting changed in sleep, CLK stopped: cold wake, bank moves when the clock returns
+    // Setting changed in sleep, CLK stopped: the bank follows at once, BIAS_OK recloses S1
+    // with slew high until then, and no overlap runs when the clock returns. Then a warm wake
+    // with CLK stopped throughout: the record is the setting the wake took, not the clock's.
     sleep_for(500);
     clock_on = 1'b0;
+    makes_before = makes;
     sel = ~sel;
     #500 wake();
     #1000;
-    if (ready) fail("ready before the bank moved");
-    if (!(s50 == !sel && s200 == sel)) fail("bank moved without a clock");
+    if (track || ready) fail("track before BIAS_OK into another setting, CLK stopped");
+    if (!slew) fail("no slew into another setting, CLK stopped");
+    #400;
+    if (!track) fail("BIAS_OK wake into another setting, CLK stopped");
+    expect_settled("after a wake into another setting, CLK stopped");
+    sleep_for(500);
+    #500 wake();
+    #1400;
+    expect_settled("after a warm wake, CLK stopped throughout");
     clock_on = 1'b1;
     cycles(SettleEdges);
     expect_settled("after the clock returned");
+    if (makes != makes_before) fail("overlap after a wake into another setting");
 
     // Slow clock (10 MHz): BIAS_OK wins over the 6 us timer
     sleep_for(1000);
@@ -329,7 +396,8 @@ module le_ctrl_tb;
     // Reset while awake, released awake: cold wake at once
     #50 rst_n = 1'b0;
     #100;
-    if (run || track || ready || !s200 || s50 || msel) fail("reset while awake");
+    if (run || track || ready || slew || {s200, s50, msel} !== {~sel, sel, sel})
+      fail("reset while awake");
     sel = 1'b1;
     #50 rst_n = 1'b1;
     cycles(SettleEdges);
@@ -341,7 +409,8 @@ module le_ctrl_tb;
     if (!(s200 & s50)) fail("no overlap to reset in");
     #3 rst_n = 1'b0;
     #50;
-    if (run || track || ready || !s200 || s50 || msel) fail("reset in the overlap");
+    if (run || track || ready || slew || {s200, s50, msel} !== {~sel, sel, sel})
+      fail("reset in the overlap");
     sel = 1'b1;
     #50 rst_n = 1'b1;
     cycles(SettleEdges);

@@ -19,9 +19,9 @@ def main():
             sys.exit(f"routed_flops: {name} has no Q")
         net = found.group(1).strip()
         nets.append(f"dut.{net} " if net.startswith("\\") else f"dut.{net}")
-    # the bank's three are watched through the pins
-    if len(nets) != 19:
-        sys.exit(f"routed_flops: {len(nets)} flip-flops, not the 19 of le_ctrl")
+    # the bank's three (sg13g2_sdfbbp_1) follow SEL in sleep and are watched through the pins
+    if len(nets) != 17:
+        sys.exit(f"routed_flops: {len(nets)} flip-flops, not the 17 of le_ctrl")
     with open(sys.argv[2], "w") as out:
         out.write(f"// the {len(nets)} flip-flops of {sys.argv[1]}, written by rtl/routed_flops.py\n")
         out.write(f"wire [{len(nets) - 1}:0] flops = {{\n  " + ",\n  ".join(nets) + "};\n")

@@ -29,7 +29,7 @@ Rreset rst_src rst_n 50
 Renable en_src en 50
 Rselect sel_src sel 50
 Rbias bias_src bias_ok 50
-Xctrl clk rst_n en sel bias_ok run track s200 s50 msel ready vdd vss le_ctrl
+Xctrl clk rst_n en sel bias_ok run track s200 s50 msel ready slew vdd vss le_ctrl
 * the outputs' loads: the analog blocks' control gates
 Crun run 0 20f
 Ctrack track 0 20f
@@ -37,6 +37,7 @@ Cs200 s200 0 20f
 Cs50 s50 0 20f
 Cmsel msel 0 20f
 Cready ready 0 20f
+Cslew slew 0 20f
 .ends sleep_copy
 
 Vsup0 vdd0 0 {vdd}

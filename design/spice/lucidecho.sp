@@ -2,7 +2,7 @@
 * The controller's view (RTL through d_cosim, or gates) is included by the bench.
 
 .subckt lucidecho IN OUT VDD VSS VDDS EN SEL CLK RST_N READY
-xctrl CLK RST_N EN SEL BIAS_OK RUN_L TRACK_L S200 S50 MSEL READY VDD VSS le_ctrl
+xctrl CLK RST_N EN SEL BIAS_OK RUN_L TRACK_L S200 S50 MSEL READY SLEW_L VDD VSS le_ctrl
 xcore IN OUT VDD VSS VDDS RUN_L TRACK_L S200 S50 MSEL BIAS_OK lucidecho_core
 .ends lucidecho
 
