@@ -97,3 +97,41 @@ Fix: the window takes `idle` through an sg13g2_dlygate4sd3_1 (`settle`, 0.24 ns 
 corner's lightest load against some 50 ps for `wake` and `front`), so `early` is valid before
 the latch can open. The routed bench gives its delay cells their fast-corner delays, the other
 cells switching in zero time.
+
+## SEL applied in sleep (review row E2)
+Cause: msel, s200 and s50 moved only on clock_busy, so a SEL change made in sleep with CLK
+stopped was never applied: after the wake the bank stayed in the old setting and READY low.
+Fix: the three are the kit's set and clear flip-flop (sg13g2_sdfbbp_1, scan input off; the
+kit has no other flip-flop with both). While `load` is high (sleep and reset) their set or
+clear holds them at SEL's setting, with no overlap, clocked or not; they keep it when RUN
+rises, so the awake state starts from it and no overlap follows the wake. The other 16
+flip-flops still stand still in sleep; the bench now checks the bank against SEL instead.
+The record of the setting at the sleep's entry is a flip-flop clocked by RUN's fall
+(`entry.record`), read only in sleep through the latch `changed`: nothing moves at the wake,
+and a change and change back within one sleep is a warm wake. A latch open while awake
+raced the `changed` latch at the wake, and a record clocked by CLK stayed stale after a wake
+with CLK stopped throughout. The load rises a sg13g2_dlygate4sd3_1 after RUN falls (0.24 ns
+at the fast corner's lightest load), so msel stands still for the record's hold time. This
+hold is not timed (the inputs have no hold relation in the SDC); it rests on the delay cell,
+which the flow keeps.
+
+## SEL at EN's rise left the bank mixed
+Cause: found by the bench's case with SEL moving at EN's rise. The load falls as SEL moves,
+so the set of one flip-flop and the clear of another can both be cut: the bank came out with
+both switches on after the wake, and in silicon it could as well come out with none on and
+MSEL matching SEL, which the old logic would have called settled (READY high, no feedback).
+Fix: any bank that is not a single switch matching msel is remade awake (make, four cycles,
+break); READY needs a single switch matching msel and SEL. Within SEL's stated window (10 ns
+each side of EN's rise) the bank is never mixed.
+
+## Bench checks that misfired in sleep
+Cause: in sleep s200 and s50 swap at one time step, and the zero-delay simulators showed
+`both` for zero time: the overlap-length and make checks counted it.
+Fix: those checks hold while RUN is high; in sleep the bank must equal SEL's setting 1 ns
+after any change (the load's delay cell).
+
+## Left open
+A wake short enough to end before the record settles (an EN pulse of a few hundred ps in
+sleep after SEL moved) can leave `changed`, and so SLEW, metastable; any EN pulse in sleep is
+a wake to the record, so a change made before it counts as the setting at the next entry.
+The three scan flip-flops and the record add leakage in sleep (le_ctrl_sleep deck).

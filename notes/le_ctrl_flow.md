@@ -44,3 +44,18 @@ phase (le_ctrl design failures, "Runt on a wake in CLK's high phase"). With the 
 and the `settle` delay cell both are gone: routed_failures = 0, routed_reset_unknowns = 0.
 The new cell `gate_awake.settle` is kept like the other five (dont_touch), and the figures
 script checks its cell and its nets `idle` and `idle_late`.
+
+## The bank on set and clear flip-flops
+Clock net renamed: with the bank's flip-flops in a submodule, Yosys named the busy clock net
+after the submodule's port (`bank_msel.clk`) and CTS stopped (CTS-0056, -clk_nets not found).
+Fix: the three sg13g2_sdfbbp_1 are instantiated in le_ctrl itself.
+SPEF check: their unused Q_N pins have no net, and report_parasitic_annotation listed them
+as unannotated drivers. Fix: the figures script fails on an unannotated driver only if it
+drives a net.
+Zero setup slack: the record (clock ENTRY, RUN's fall) feeds the latch `changed`, which opens
+at the same fall, so the path borrowed time and gave 0.000 ns, the worst slack. Fix: ENTRY to
+RUN is bounded at half a period like the latches' other inputs (worst setup slack 4.9 ns).
+The record's delay cell `entry.hold` is dont_touch (the flow would remove it as a buffer);
+its input is the record's clock, not RUN, so RUN's fanout repair stays free. The figures
+script checks it, the record and the three bank cells. The routed bench reads 17 flip-flops
+(sg13g2_dfr*); the bank's three are read at the pins.
