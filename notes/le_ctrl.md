@@ -135,3 +135,12 @@ A wake short enough to end before the record settles (an EN pulse of a few hundr
 sleep after SEL moved) can leave `changed`, and so SLEW, metastable; any EN pulse in sleep is
 a wake to the record, so a change made before it counts as the setting at the next entry.
 The three scan flip-flops and the record add leakage in sleep (le_ctrl_sleep deck).
+
+## The sleep bench with this controller
+benches/sleep.sp as it stands, with the routed netlist of this controller: ff_hot runs, both
+settings in their setting before the sleep, sleep_200_ua = 1.96, sleep_50_ua = 2.036. At tt
+it stops at 1.19 ps ('timestep too small' on vground's branch); with the previous controller
+the tt operating point failed. The bank now follows SEL from reset, so the deck's 12 awake
+clock cycles are no longer needed to reach 50 Ohm; a copy with CLK only in the sleep
+(`vburst clk_burst 0 0`) stops at tt at the same 1.19 ps, so it does not give a tt figure.
+The le_ctrl_sleep block deck was not rerun for the new cells.
