@@ -4,8 +4,8 @@
 // loaded through their flip-flops' set and clear; awake, a change turns the new feedback
 // switch on and the old one off four cycles later. The hold switch recloses with run after a
 // reset, otherwise when a 60-cycle reconnect timer (1.2 us at 50 MHz) runs out or BIAS_OK
-// rises; on a wake into a setting other than the one at the sleep's entry, slew is high until
-// then. The clock is gated off in sleep and once awake and settled.
+// rises. On a wake into a setting other than the one at the sleep's entry, slew is high until
+// the next sleep. The clock is gated off in sleep and once awake and settled.
 module le_ctrl (
     input  logic clk,
     input  logic rst_n,
@@ -76,7 +76,7 @@ module le_ctrl (
   assign both = s200 & s50;
   assign single = (s200 ^ s50) & ~(s50 ^ msel);
   assign ready = track & single & ~(sel ^ msel);
-  assign slew = run & changed & ~track;
+  assign slew = run & changed;
 
   assign busy = ~awake | ~linked | cold | ~single | (sel_sync ^ msel);
 

@@ -53,7 +53,7 @@ module le_ctrl_tb;
   bit model_entry = 1'b0;      // model_setting as the last sleep began
   bit entry_race = 1'b0;       // SEL not yet applied as the sleep began: either record is right
   bit sel_race = 1'b0;         // SEL moves at EN's rise: either kind of wake is right
-  bit wake_changed = 1'b0;     // this wake is into another setting: slew until track
+  bit wake_changed = 1'b0;     // this wake is into another setting: slew until the sleep
   bit changed_awake = 1'b0;    // SEL moved since the wake (a make may follow)
   int makes = 0;               // makes (both switches on) while awake
   int awake_edges = 0;         // clock edges since the wake
@@ -86,7 +86,7 @@ module le_ctrl_tb;
   end
 
   // Wake: cold (after reset) closes the hold switch with run; warm and into another setting
-  // wait for the timer or BIAS_OK, the latter with slew high until then
+  // wait for the timer or BIAS_OK, the latter with slew high until the next sleep
   always @(negedge run) begin
     entry_race = sel != model_setting;
     model_entry = model_setting;
@@ -125,9 +125,9 @@ module le_ctrl_tb;
     if (run && {s200, s50} == 2'b00) fail("no feedback switch on");
     if (run && !(s200 & s50) && msel !== s50) fail("msel differs from the bank");
     if (sel_race || entry_race) begin
-      if (slew !== 1'b0 && slew !== (run & ~track)) fail("slew");
-    end else if (slew !== (run & wake_changed & ~track)) begin
-      fail(wake_changed ? "slew not high from run until track" : "slew on a cold or warm wake");
+      if (slew !== 1'b0 && slew !== run) fail("slew");
+    end else if (slew !== (run & wake_changed)) begin
+      fail(wake_changed ? "slew not high from run until the sleep" : "slew on a cold or warm wake");
     end
   end
 
@@ -276,7 +276,7 @@ module le_ctrl_tb;
     cycles(10);
 
     // Setting changed in sleep, CLK running: the bank follows at once, the wake recloses S1
-    // on the timer with slew high until then, and no overlap runs
+    // on the timer with slew high until the next sleep, and no overlap runs
     sleep_for(500);
     makes_before = makes;
     sel = 1'b1;
@@ -285,7 +285,7 @@ module le_ctrl_tb;
     if (!slew || track) fail("no slew at a wake into 50 Ohm");
     cycles(ReconnectEdges + 4);
     expect_settled("at 50 Ohm after a wake into it");
-    if (slew) fail("slew after the link");
+    if (!slew) fail("slew fell before the sleep");
     if (makes != makes_before) fail("overlap on a setting changed in sleep");
 
     // Changes while awake, one inside the overlap
@@ -360,7 +360,7 @@ module le_ctrl_tb;
     end
 
     // Setting changed in sleep, CLK stopped: the bank follows at once, BIAS_OK recloses S1
-    // with slew high until then, and no overlap runs when the clock returns. Then a warm wake
+    // with slew high until the next sleep, and no overlap runs when the clock returns. Then a warm wake
     // with CLK stopped throughout: the record is the setting the wake took, not the clock's.
     sleep_for(500);
     clock_on = 1'b0;
