@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 DRAWN := le_stage le_fbbank
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlists layout extracted layout-png antenna rtl bench-rtl logic logic-routed tt model flow flow-png test signoff crossings wake-cases mismatch datasheet schematics clean
+.PHONY: all deps netlists layout extracted layout-png antenna rtl bench-rtl logic logic-routed tt model flow flow-png test signoff bias-settle crossings wake-cases mismatch datasheet schematics clean
 
 BENCHES := ac noise headroom stab start power wake sleep logic model flow
 
@@ -179,6 +179,33 @@ crossings: all
 			|| exit 1; \
 	done
 	$(PYTHON) sweeps/crossings.py docs/crossings_results.md
+
+# le_bias's settling after a sleep (benches/blocks/le_bias_settle.sp), every corner and
+# setting, two runs at a time: the deck rewritten with each corner's libraries, supply,
+# temperature and setting. A run that prints no figure fails.
+SETTLE_tt := tt typ 1.2 27
+SETTLE_ss_cold := ss wcs 1.14 0
+SETTLE_ss_hot := ss wcs 1.14 85
+SETTLE_ff_hot := ff bcs 1.32 85
+SETTLE_ss_hot_bcs := ss bcs 1.14 85
+OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+
+bias-settle: netlists extracted
+	rm -rf $(BUILD)/bias_settle
+	mkdir -p $(BUILD)/bias_settle
+	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\n' > $(BUILD)/bias_settle/.spiceinit
+	for model in psp103 psp103_nqs r3_cmc mosvar; do \
+		echo "osdi $(OSDI)/$$model.osdi" >> $(BUILD)/bias_settle/.spiceinit; done
+	($(foreach c,$(CORNERS),$(foreach s,0 1,echo $(c) $(s) $(SETTLE_$(c));))) | xargs -P 2 -L 1 sh -c \
+		'deck=$(BUILD)/bias_settle/le_bias_settle_$$0_$$1.sp; \
+		sed -e "s/ mos_tt$$/ mos_$$2/" -e "s/ dio_tt$$/ dio_$$2/" -e "s/ res_typ$$/ res_$$3/" \
+			-e "s/ cap_typ$$/ cap_$$3/" -e "s/^\.param vdd=1\.2$$/.param vdd=$$4/" \
+			-e "s/^\.temp 27$$/.temp $$5/" -e "s/^\.param sel50=0$$/.param sel50=$$1/" \
+			benches/blocks/le_bias_settle.sp > $$deck; \
+		SPICE_USERINIT_DIR=$(BUILD)/bias_settle ngspice -b $$deck > $${deck%.sp}.log 2>&1; \
+		if [ $$? -ne 0 ] || grep -q " = $$" $${deck%.sp}.log || ! grep -q "^g_reconnect_mv = ." $${deck%.sp}.log; then \
+			echo "$$0 $$1: failed ($${deck%.sp}.log)"; exit 255; fi; \
+		grep -E "^[a-z0-9_]+ = " $${deck%.sp}.log | sed "s/^/$$0 sel50=$$1 /"'
 
 # wake cases outside CI: CLK at 10 and 20 MHz, a setting changed in sleep; every corner,
 # four runs at a time

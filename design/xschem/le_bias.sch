@@ -13,18 +13,18 @@ C {devices/opin.sym} 40 -1200 0 0 {name=p6 lab=IREF_OTA}
 C {devices/opin.sym} 40 -1160 0 0 {name=p7 lab=IREF_LOOP}
 C {devices/opin.sym} 40 -1120 0 0 {name=p8 lab=BIAS_OK}
 T {Constant-gm core: MN2 = 4 x MN1, gm(MN1) = 1/R; 4.7 uA a branch at tt} 40 -1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MP1 l=4u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MP1 l=1.5u w=3.75u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -770 0 1 {name=l1 lab=VN}
 C {devices/lab_pin.sym} 180 -800 0 0 {name=l2 lab=VP}
 C {devices/lab_pin.sym} 220 -830 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 220 -800 0 1 {name=l4 lab=VDD}
-T {MP1: 5 x 2/4 um -- 0.93 uA a finger, the mirror unit} 250 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -800 0 0 {name=MP2 l=4u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP1: 5 x 0.75/1.5 um -- 0.93 uA a finger, the mirror unit; L 1.5 um for VP's load (IREF_LOOP)} 250 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -800 0 0 {name=MP2 l=1.5u w=3.75u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -770 0 1 {name=l5 lab=VP}
 C {devices/lab_pin.sym} 680 -800 0 0 {name=l6 lab=VP}
 C {devices/lab_pin.sym} 720 -830 0 1 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 720 -800 0 1 {name=l8 lab=VDD}
-T {MP2: 5 x 2/4 um -- diode, same as MP1} 750 -860 0 0 0.2 0.2 {}
+T {MP2: 5 x 0.75/1.5 um -- diode, same as MP1} 750 -860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -550 0 0 {name=MN1 l=8u w=4.5u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -580 0 1 {name=l9 lab=VN}
 C {devices/lab_pin.sym} 180 -550 0 0 {name=l10 lab=VN}
@@ -97,69 +97,70 @@ C {devices/lab_pin.sym} 1680 150 0 0 {name=l52 lab=EN}
 C {devices/lab_pin.sym} 1720 180 0 1 {name=l53 lab=VSS}
 C {devices/lab_pin.sym} 1720 150 0 1 {name=l54 lab=VSS}
 T {MSE: no kick in sleep} 1750 90 0 0 0.2 0.2 {}
-T {IREF_OTA: 8 / 15 of MN1, 2.5 uA} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MNO l=8u w=2.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {IREF_OTA: 12 / 15 of MN1, 3.9 uA at tt: the OTA's start then settles OTA_OUT within 0.96 us of EN at every corner (with 8 fingers, 2.6 uA: 1.26 us at ss_hot)} 40 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MNO l=8u w=3.6u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l55 lab=IREF_OTA}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l56 lab=VN}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l58 lab=VSS}
-T {MNO: 8 fingers of MN1's unit} 250 340 0 0 0.2 0.2 {}
+T {MNO: 12 fingers of MN1's unit} 250 340 0 0 0.2 0.2 {}
 T {IREF_LOOP into MREF (3 MN fingers, stage / 16): units of 9 fingers (8.4 uA); group A 2 units = 16.8 uA for 0.27 mA in the stage, with group B 10 units = 84 uA for 1.35 mA} 40 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 650 0 0 {name=MLA1 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Their gate area is VP's load: at 2/4 um fingers it was 5 pF and VREF took 3.7 us to settle after a sleep (ss_cold, 50 Ohm); at 0.75/1.5 um it is 0.7 pF and 0.6 us} 40 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 650 0 0 {name=MLA1 l=1.5u w=6.75u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 680 0 1 {name=l59 lab=IREF_LOOP}
 C {devices/lab_pin.sym} 180 650 0 0 {name=l60 lab=VP}
 C {devices/lab_pin.sym} 220 620 0 1 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 220 650 0 1 {name=l62 lab=VDD}
-T {MLA1: unit, L 4 um: 1.2% over 0.3 to 0.7 V} 250 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 650 0 0 {name=MLA2 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MLA1: unit, 9 x 0.75/1.5 um: 0.76% over VREF's 0.19 to 0.4 V (ss_cold)} 250 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 650 0 0 {name=MLA2 l=1.5u w=6.75u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 680 0 1 {name=l63 lab=IREF_LOOP}
 C {devices/lab_pin.sym} 680 650 0 0 {name=l64 lab=VP}
 C {devices/lab_pin.sym} 720 620 0 1 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 720 650 0 1 {name=l66 lab=VDD}
-T {MLA2: unit, L 4 um: 1.2% over 0.3 to 0.7 V} 750 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 650 0 0 {name=MLB7 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MLA2: unit, 9 x 0.75/1.5 um: as MLA1} 750 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 650 0 0 {name=MLB7 l=1.5u w=6.75u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 680 0 1 {name=l67 lab=IREF_LOOP}
 C {devices/lab_pin.sym} 1180 650 0 0 {name=l68 lab=VPB}
 C {devices/lab_pin.sym} 1220 620 0 1 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 1220 650 0 1 {name=l70 lab=VDD}
 T {MLB7: unit, switched by MSEL} 1250 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 650 0 0 {name=MLB8 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 650 0 0 {name=MLB8 l=1.5u w=6.75u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 680 0 1 {name=l71 lab=IREF_LOOP}
 C {devices/lab_pin.sym} 1680 650 0 0 {name=l72 lab=VPB}
 C {devices/lab_pin.sym} 1720 620 0 1 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} 1720 650 0 1 {name=l74 lab=VDD}
 T {MLB8: unit, switched by MSEL} 1750 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=MLB1 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=MLB1 l=1.5u w=6.75u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 930 0 1 {name=l79 lab=IREF_LOOP}
 C {devices/lab_pin.sym} 180 900 0 0 {name=l80 lab=VPB}
 C {devices/lab_pin.sym} 220 870 0 1 {name=l81 lab=VDD}
 C {devices/lab_pin.sym} 220 900 0 1 {name=l82 lab=VDD}
 T {MLB1: unit, switched by MSEL} 250 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 900 0 0 {name=MLB2 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 900 0 0 {name=MLB2 l=1.5u w=6.75u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 930 0 1 {name=l83 lab=IREF_LOOP}
 C {devices/lab_pin.sym} 680 900 0 0 {name=l84 lab=VPB}
 C {devices/lab_pin.sym} 720 870 0 1 {name=l85 lab=VDD}
 C {devices/lab_pin.sym} 720 900 0 1 {name=l86 lab=VDD}
 T {MLB2: unit, switched by MSEL} 750 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MLB3 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MLB3 l=1.5u w=6.75u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l87 lab=IREF_LOOP}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l88 lab=VPB}
 C {devices/lab_pin.sym} 1220 870 0 1 {name=l89 lab=VDD}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l90 lab=VDD}
 T {MLB3: unit, switched by MSEL} 1250 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 900 0 0 {name=MLB4 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 900 0 0 {name=MLB4 l=1.5u w=6.75u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 930 0 1 {name=l91 lab=IREF_LOOP}
 C {devices/lab_pin.sym} 1680 900 0 0 {name=l92 lab=VPB}
 C {devices/lab_pin.sym} 1720 870 0 1 {name=l93 lab=VDD}
 C {devices/lab_pin.sym} 1720 900 0 1 {name=l94 lab=VDD}
 T {MLB4: unit, switched by MSEL} 1750 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 900 0 0 {name=MLB5 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 900 0 0 {name=MLB5 l=1.5u w=6.75u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2220 930 0 1 {name=l95 lab=IREF_LOOP}
 C {devices/lab_pin.sym} 2180 900 0 0 {name=l96 lab=VPB}
 C {devices/lab_pin.sym} 2220 870 0 1 {name=l97 lab=VDD}
 C {devices/lab_pin.sym} 2220 900 0 1 {name=l98 lab=VDD}
 T {MLB5: unit, switched by MSEL} 2250 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 900 0 0 {name=MLB6 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 900 0 0 {name=MLB6 l=1.5u w=6.75u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 930 0 1 {name=l99 lab=IREF_LOOP}
 C {devices/lab_pin.sym} 2680 900 0 0 {name=l100 lab=VPB}
 C {devices/lab_pin.sym} 2720 870 0 1 {name=l101 lab=VDD}

@@ -29,7 +29,7 @@ VREF by 0.8 mV, and the loop follows.
 **Fix.** The stack hangs on a diode leg of its own (MPT1 to MPT3, fed by one MN1 finger, MNT),
 so VP no longer sees it. The timer's current is the same 0.31 uA.
 
-## IREF_LOOP units on VP slow the wake (open)
+## IREF_LOOP units on VP slow the wake (closed: see the next entry)
 **Seen.** MREF became a three-finger unit like MNR's, so IREF_LOOP tripled (16.8 / 84 uA) and
 its units grew to 90 fingers of 2/4 um on VP, some 5 pF. After a wake VP then settles over
 about 3 us (ss_hot: 636 mV at 0.2 us, 570 mV at 1.2 us, 554 mV final), VREF with it, and
@@ -43,3 +43,48 @@ stab benches' operating point then landed on VDDS at 0.014 V with the stage off 
 bench only. The leg was taken out again for this landing; the row stays listed.
 **Next.** Make S1 wait for BIAS_OK as well as the timer (a controller change), or keep IREF_LOOP
 at its former size with MREF's three fingers at a third of the density.
+
+## The bias settled before S1 recloses (closed)
+**Seen** (benches/blocks/le_bias_settle.sp, `make bias-settle`: 50 us sleep, S1 held open
+after the wake, 0.5 mV bands). In the 50 Ohm setting VREF settled 2.1 to 3.7 us after EN
+(1.9 us at ff_hot) and OTA_OUT 2.2 to 4.5 us; 1.1 us after EN OTA_OUT was still 7.5 to 69 mV
+off, and G moved 2.2 to 21.2 mV when S1 reclosed at 1.24 us. In the 200 Ohm setting, with
+group B off VP, VREF settled by 0.66 us, yet OTA_OUT still needed up to 1.23 us (ss_hot).
+**Causes.** VP's load, the units' 800 um2 of gate, as the entry above says. And OTA_OUT's own
+start: the OTA's mirror node (M3 and M4, 2 x 64/8 um) charges from the tail current alone, so
+OTA_OUT leaves its sleep level (0.67 V) only 0.4 us after EN, and takes 0.8 us more to land,
+though VREF is within 1 mV by 0.3 us (ss_hot, 200 Ohm, mirror at L 1 um).
+**Tried.** The PMOS mirror (MP1, MP2 and the twelve units) at shorter L, each finger at the
+same W/L, so the currents stay put: L 1 um settled VREF within 0.46 us everywhere, with a
+drain spread of 0.58 to 0.94% over VREF's 0.19 to 0.4 V (0.26 to 0.42% at L 4 um); L 2 um
+left OTA_OUT at 1.17 us at ss_hot_bcs, 50 Ohm (IREF_OTA at 12 fingers). No cascode: at
+L 1.5 um the spread is 0.76% at worst. With the mirror at L 1.5 um and IREF_OTA still 8
+fingers, OTA_OUT took 1.24 to 1.26 us at ss_hot (both settings) and ss_cold (200 Ohm); with
+10 fingers, 1.09 us at ss_hot, 50 Ohm.
+**Kept.** The mirror at 0.75/1.5 um fingers (VP's load about 0.7 pF by gate area) and
+IREF_OTA at 12 MN1 fingers (3.9 uA at tt, 6.0 uA at ff_hot). After a 50 us sleep:
+
+| corner | setting | VREF settled (us) | OTA_OUT settled (us) | OTA_OUT at 1.1 us (mV) | G after S1 (mV) | BIAS_OK (us) |
+|---|---|---|---|---|---|---|
+| tt | 200 | 0.28 | 0.85 | -0.04 | 0.08 | 2.33 |
+| tt | 50 | 0.42 | 0.71 | 0.00 | 0.09 | 2.30 |
+| ss_cold | 200 | 0.19 | 0.88 | 0.28 | 0.09 | 2.84 |
+| ss_cold | 50 | 0.57 | 0.77 | -0.07 | 0.08 | 2.82 |
+| ss_hot | 200 | 0.44 | 0.89 | 0.27 | 0.09 | 2.35 |
+| ss_hot | 50 | 0.50 | 0.96 | 0.01 | 0.08 | 2.35 |
+| ff_hot | 200 | 0.30 | 0.59 | 0.00 | -0.07 | 1.79 |
+| ff_hot | 50 | 0.21 | 0.47 | 0.00 | -0.07 | 1.76 |
+| ss_hot_bcs | 200 | 0.43 | 0.83 | 0.09 | 0.13 | 1.55 |
+| ss_hot_bcs | 50 | 0.57 | 0.95 | 0.08 | 0.13 | 1.56 |
+
+The wake bench (ss_hot_bcs and ss_cold, CLK at 50 MHz and stopped): g_reconnect_200 0.20
+and 0.22 mV, g_reconnect_50 0.21 and 0.23 mV (21.3 mV before at ss_hot_bcs). headroom, stab,
+ac and start at the five corners meet their rows: gain 20.3 to 20.8 dB, loop gain 33.7 to
+47.2 dB, loop margin 63 deg at worst (ff_hot), bias_start_us 0.25 at most, ratio 8.000.
+**Costs.** IREF_LOOP reads 1.5% higher at tt (17.13 against 16.88 uA at 0.3 V): the shorter
+channel. The mirror's gate area is a seventh of what it was, so its random mismatch is 2.7
+times larger; no mismatch run has been made of it yet. The OTA draws twice IREF_OTA: 7.8 uA at
+tt and 12 uA at ff_hot, against its 10 uA budget. The OTA tail's saturation margin at ss_cold,
+50 Ohm, falls from 28 to 14 mV (le_ota_sat_ss_cold.sp with ibias 2.95 uA and the deck's VMR
+and G). The block's sleep current is unchanged (0.12 uA at ff_hot, le_bias_start.sp).
+
