@@ -15,7 +15,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_ff
 .param vdd=1.32
 .temp 85
-.param ibias=3.9u
+.param ibias=6.0u
 .param vcm_200=0.185 g0_200=0.513
 .param vcm_50=0.290 g0_50=0.591
 .include ../../build/xschem/le_hold.spice

@@ -17,7 +17,7 @@ Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vcm cm 0 {vcm}
 
-Ibias1 ibias1 0 2.5u
+Ibias1 ibias1 0 3.9u
 Vinp1 inp1 cm dc 0 ac 1
 Xota1 vdd 0 inp1 inn1 out1 ibias1 en le_ota
 Cload1 out1 0 6p
@@ -25,7 +25,7 @@ Vshift1 out1 ret1 0.05
 Lret1 ret1 inn1 1G
 Cgnd1 inn1 0 1
 
-Ibias2 ibias2 0 2.5u
+Ibias2 ibias2 0 3.9u
 Xota2 vdd 0 cm inn2 out2 ibias2 en le_ota
 Cload2 out2 0 6p
 Iout2 0 out2 dc 0 ac 1

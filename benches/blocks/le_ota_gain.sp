@@ -1,6 +1,6 @@
 * le_ota open-loop DC gain against output level
 * INN held at the common mode vcm, INP swept 50 mV either side of it in 20 uV steps; IBIAS pulled by
-* 2.5 uA. The gain is the slope of OUT against INP. gain_*_db at OUT = 0.15 and 0.5 V;
+* 3.9 uA (IREF_OTA at tt). The gain is the slope of OUT against INP. gain_*_db at OUT = 0.15 and 0.5 V;
 * out_lo_35_v and out_hi_35_v bound the output range with at least 35 dB.
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
@@ -14,7 +14,7 @@
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Ibias ibias 0 2.5u
+Ibias ibias 0 3.9u
 Vinn inn 0 {vcm}
 Vdiff inp inn 0
 Xota vdd 0 inp inn out ibias en le_ota

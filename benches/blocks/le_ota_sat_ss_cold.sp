@@ -12,7 +12,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_ss
 .param vdd=1.14
 .temp 0
-.param ibias=1.88u
+.param ibias=2.95u
 .param vcm_200=0.306 g_200=0.227
 .param vcm_50=0.376 g_50=0.283
 .include ../../build/xschem/le_ota.spice
