@@ -1,9 +1,9 @@
 LucidEcho sleep: supply current in sleep with CLK at 50 MHz, each setting entered from the awake state
 * lucidecho with the controller as routed by the flow (its final netlist on the kit's standard
-* cells), run twice: SEL low (200 Ohm), then SEL high (50 Ohm). RST_N rises at 0.605 us with
-* EN high: a cold wake, so the hold switch closes at once. CLK runs 12 cycles from 1 us, enough
-* for the wake synchroniser and, at 50 Ohm, the make before break (2 + 1 + 4 edges), then
-* stops while the amplifier settles on its own bias loop. EN falls at 14.515 us, CLK runs at
+* cells), run twice: SEL low (200 Ohm), then SEL high (50 Ohm). VDD ramps up over 100 ns and
+* RST_N rises at 0.605 us with EN high: a cold wake, so the hold switch closes at once. The
+* bank follows SEL in reset, so the amplifier runs awake with CLK stopped on its own bias
+* loop. EN falls at 14.515 us, CLK runs at
 * 50 MHz from 14.52 us, and the VDD current is averaged over 15 to 16 us, 50 cycles of CLK,
 * where it returns through the amplifier's ground. sleep_ua is the larger of sleep_200_ua and
 * sleep_50_ua. The VDDS pin and the source carry no supply current. Printed too, as
@@ -16,16 +16,19 @@ LucidEcho sleep: supply current in sleep with CLK at 50 MHz, each setting entere
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param sel_level=0
-vsupply vdd 0 {vdd}
+.csparam vdd_level={vdd}
+* From the ramp's start, not an operating point: at tt a transient from the gate-level operating
+* point stopped in its first picoseconds ('timestep too small'), and clocked edges awake
+* stopped it at 1.2 us.
+vsupply vdd 0 pwl(0 0 100n {vdd})
 vground vss 0 0
 vsource src 0 dc 0
 vreturn return 0 dc {0.21*vdd}
 xfixture src drv pin out vdds vdd vss return vss le_fixture_core rs=200
 xdut pin out vdd vss vdds en sel clk rst_n ready lucidecho
 
-* the awake burst of 12 cycles, then the sleep's clock, in series
-vburst clk_burst 0 pulse(0 {vdd} 1u 1n 1n 9n 20n 12)
-vclock clk_src clk_burst pulse(0 {vdd} 14.52u 1n 1n 9n 20n)
+* CLK in the sleep only
+vclock clk_src 0 pulse(0 {vdd} 14.52u 1n 1n 9n 20n)
 rclock clk_src clk 50
 vreset rst_src 0 pwl(0 0 0.605u 0 0.606u {vdd})
 rreset rst_src rst_n 50
@@ -70,8 +73,8 @@ foreach setting 200 50
   end
   * each run must sleep from its own setting: S50 high at 50 Ohm only
   let in_setting = 0
-  let s50_high = s50_avg gt 0.9*vdd[0]
-  let s50_low = s50_avg lt 0.1*vdd[0]
+  let s50_high = s50_avg gt 0.9*vdd_level
+  let s50_low = s50_avg lt 0.1*vdd_level
   if $setting = 50
     let in_setting = s50_high
   else

@@ -68,8 +68,8 @@ let g_change_50_mv = g_reconnect_f_mv
 let vdds_change_200_mv = vdds_gap_e_mv
 let vdds_change_50_mv = vdds_gap_f_mv
 * the bank after the wake into a changed setting: 1 when it is in the new setting
-let bank_change_200 = s200_e * (1 - s50_e) * (1 - msel_e)
-let bank_change_50 = (1 - s200_f) * s50_f * msel_f
+let bank_change_200 = s200_on_e * (1 - s50_on_e) * (1 - msel_on_e)
+let bank_change_50 = (1 - s200_on_f) * s50_on_f * msel_on_f
 print q_200_mv q_50_mv gain_gap_200_db gain_gap_50_db vdds_drift_200_mv vdds_drift_50_mv
 print g_reconnect_200_mv g_reconnect_50_mv out_kick_200_mv out_kick_50_mv
 print g_change_200_mv g_change_50_mv vdds_change_200_mv vdds_change_50_mv bank_change_200 bank_change_50

@@ -42,7 +42,7 @@ def cell(values, name, form="{:.3f}"):
 
 def bank(values, unit):
     """The bank's setting after the wake from its three control levels."""
-    state = tuple(values.get(f"{name}_{unit}") for name in ("s200", "s50", "msel"))
+    state = tuple(values.get(f"{name}_on_{unit}") for name in ("s200", "s50", "msel"))
     if None in state:
         return "no value"
     return {(1, 0, 0): "200 Ohm", (0, 1, 1): "50 Ohm"}.get(state, "S200 %g, S50 %g, MSEL %g" % state)

@@ -269,7 +269,7 @@ foreach u a b c d e f
   * after EN
   foreach bit s200 s50 msel
     meas tran level find v({$bit}_{$u}) at=$&finish_awake
-    let {$bit}_{$u} = level gt half
+    let {$bit}_on_{$u} = level gt half
   end
   meas tran vdds_awake find v(vdds_{$u}) at=$&awake_2us
   let setting = sel_after_{$u}
@@ -297,6 +297,6 @@ print g_reconnect_a_mv g_reconnect_b_mv g_reconnect_c_mv g_reconnect_d_mv g_reco
 print track_a_us track_b_us track_c_us track_d_us track_e_us track_f_us
 print out_kick_a_mv out_kick_b_mv out_kick_c_mv out_kick_d_mv out_kick_e_mv out_kick_f_mv
 print vdds_gap_a_mv vdds_gap_b_mv vdds_gap_c_mv vdds_gap_d_mv vdds_gap_e_mv vdds_gap_f_mv
-print s200_a s50_a msel_a s200_b s50_b msel_b s200_c s50_c msel_c
-print s200_d s50_d msel_d s200_e s50_e msel_e s200_f s50_f msel_f
+print s200_on_a s50_on_a msel_on_a s200_on_b s50_on_b msel_on_b s200_on_c s50_on_c msel_on_c
+print s200_on_d s50_on_d msel_on_d s200_on_e s50_on_e msel_on_e s200_on_f s50_on_f msel_on_f
 .endc
