@@ -45,3 +45,17 @@ clocked cycles, so `make tt` gets no sleep figure. Shortening the awake time to 
 the ff_hot run stop at the sleep entry instead: the bench keeps the times that ran. Not tried
 for lack of time: mixed-mode with the controller's flip-flops as XSPICE digital models, and
 a deck that halves the first step at each CLK edge by breakpoints.
+
+## Runs at tt (closed)
+**Seen.** With the controller's bank following SEL in reset, the awake clock burst is no
+longer needed to reach the 50 Ohm setting, but the deck still stopped at tt: 1.2 to 1.4 ps
+into the transient ('timestep too small' at the ground source's branch), from the gate-level
+operating point, with or without the burst; with a supply ramp but the burst kept, at 1.18 us
+on `drv`, in the clocked edges awake.
+**Fix.** VDD ramps from 0 over 100 ns, so the transient starts from the trivial all-zero state
+instead of the gate-level operating point, and CLK runs only in the sleep. The bench then runs
+at tt (0.17 / 0.18 uA at 200 / 50 Ohm) and ff_hot (1.94 / 1.98 uA), about 9 min a corner on one
+thread (`signoff sim signoff/lucidecho.toml sleep --corner C`, on the commit "Sleep bench from
+a supply ramp"). The offset of IN from OUT before the sleep is larger than before (up to
+175 mV at ff_hot, 200 Ohm), since the off-chip capacitors now start from 0 V; it is an
+information figure, and the sleep current does not depend on it.
