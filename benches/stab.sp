@@ -27,6 +27,7 @@ xbank bank_in out s200 s50 vss le_fbbank
 xbias vdd vss run run_b msel iota vref bias_ok le_bias
 xota vdd vss vmr vref ota_out iota run le_ota
 xhold vdd vss ota_out g track track_b le_hold
+xslew vdd vss vdds vddr slew slew_b g wide_b le_slew
 * le_analog's estimated route loads
 cw_in pin vss 24f
 cw_out out vss 26f

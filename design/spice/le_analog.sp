@@ -8,8 +8,8 @@ xbias VDD VSS RUN RUN_B MSEL IOTA VREF BIAS_OK le_bias
 * VMR on the non-inverting input: the PMOS header already inverts
 xota VDD VSS VMR VREF OTA_OUT IOTA RUN le_ota
 xhold VDD VSS OTA_OUT G TRACK TRACK_B le_hold
-* VDDS follows the replica's rail while SLEW is high
-xslew VDD VSS VDDS VDDR SLEW SLEW_B le_slew
+* VDDS slew assist: a wake into a changed setting pulls VDDS to a copy of the stage branch
+xslew VDD VSS VDDS VDDR SLEW SLEW_B G WIDE_B le_slew
 
 * Routes outside the drawn cells, as estimated loads. Each drawn cell's extraction holds only
 * its own wires. Stated route: the bank 2 um below the stage, its IN pin under the stage's IN
