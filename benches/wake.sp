@@ -3,7 +3,8 @@ LucidEcho wake: enable edge to gain within 0.5 dB of its final value, after a 50
 * 200 Ohm with CLK at 50 MHz (a) and stopped (b), 50 Ohm with CLK at 50 MHz (c) and stopped (d),
 * and SEL changed in the sleep with the source: 50 to 200 Ohm (e) and 200 to 50 Ohm (f).
 * 10 mV of 5 MHz tone at the source; meas.wake reads each unit's wake.
-.param tone=10m t_tone=14u t_sleep=20u t_wake=70u t_end=80u t_clock=15u t_change=40u
+.param tone=10m t_stop_1=6u t_stop_2=9u t_tone=10u t_sleep=14u t_wake=64u t_end=73u
+.param t_clock=9u t_change=34u
 .param rs_before_a=200 rs_after_a=200 sel_before_a=0 sel_after_a=0 clk_a=1 clk_period_a=20n
 .param rs_before_b=200 rs_after_b=200 sel_before_b=0 sel_after_b=0 clk_b=0 clk_period_b=20n
 .param rs_before_c=50 rs_after_c=50 sel_before_c=1 sel_after_c=1 clk_c=1 clk_period_c=20n

@@ -1,7 +1,8 @@
 LucidEcho wake with CLK at 10 and 20 MHz: the reconnect timer outlasts BIAS_OK
 * 200 Ohm at 10 MHz (a), 50 Ohm at 10 MHz (b), 200 Ohm at 20 MHz (c), 50 Ohm at 20 MHz (d),
 * 200 Ohm at 40 MHz (e), 50 Ohm at 40 MHz (f)
-.param tone=10m t_tone=14u t_sleep=20u t_wake=70u t_end=80u t_clock=15u t_change=40u
+.param tone=10m t_stop_1=6u t_stop_2=9u t_tone=10u t_sleep=14u t_wake=64u t_end=73u
+.param t_clock=9u t_change=34u
 .param rs_before_a=200 rs_after_a=200 sel_before_a=0 sel_after_a=0 clk_a=1 clk_period_a=100n
 .param rs_before_b=50 rs_after_b=50 sel_before_b=1 sel_after_b=1 clk_b=1 clk_period_b=100n
 .param rs_before_c=200 rs_after_c=200 sel_before_c=0 sel_after_c=0 clk_c=1 clk_period_c=50n

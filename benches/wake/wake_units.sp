@@ -1,6 +1,6 @@
 * Six amplifiers through one 50 us sleep: the circuit and its figures
 * The including deck sets the tone (at the source, from t_tone, after the stops below), the
-* times t_sleep, t_wake, t_end, t_clock and t_change, and for each unit u (a to f): rs_before_u and rs_after_u (source, Ohm),
+* times t_stop_1, t_stop_2, t_sleep, t_wake, t_end, t_clock and t_change, and for each unit u (a to f): rs_before_u and rs_after_u (source, Ohm),
 * sel_before_u and sel_after_u (SEL, changed at t_change), clk_u (1: CLK runs from t_clock at
 * clk_period_u, from 5 us after the sleep's entry to 5 us before the wake stopped; 0: stopped
 * after the setup burst).
@@ -11,6 +11,7 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .csparam vdd={vdd} t_sleep={t_sleep} t_wake={t_wake} t_end={t_end} t_change={t_change}
+.csparam t_stop_1={t_stop_1} t_stop_2={t_stop_2}
 .csparam sel_before_a={sel_before_a} sel_before_b={sel_before_b} sel_before_c={sel_before_c}
 .csparam sel_before_d={sel_before_d} sel_before_e={sel_before_e} sel_before_f={sel_before_f}
 .csparam sel_after_a={sel_after_a} sel_after_b={sel_after_b} sel_after_c={sel_after_c}
@@ -116,15 +117,15 @@ end
 save v(en)
 save v(pin_ref200) v(out_ref200) v(vdds_ref200) v(pin_ref50) v(out_ref50) v(vdds_ref50)
 
-* Quiescent start: at 8 us the far ends of source, bypass and load return step so that the
+* Quiescent start: at t_stop_1 the far ends of source, bypass and load return step so that the
 * pin, VDDS and the return land on the copy's levels with no current in the off-chip
-* capacitors; at 13 us they step once more onto each amplifier's own output level. The tone
+* capacitors; at t_stop_2 they step once more onto each amplifier's own output level. The tone
 * starts after these stops, which read instantaneous levels. A stop
 * at t_change puts each unit's source after the setting change in place.
 * Vectors indexed by a variable misread inside these loops: each unit's values are named.
 let stops = vector(3)
-let stops[0] = 8u
-let stops[1] = 13u
+let stops[0] = t_stop_1
+let stops[1] = t_stop_2
 let stops[2] = t_change + 0.5u
 foreach u a b c d e f
   let bypass_{$u} = 0
