@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 BUILD := build
 
-LEAVES := le_stage le_fbbank le_bias le_ota le_hold le_slew
+LEAVES := le_stage le_fbbank le_bias le_ota le_hold
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 DRAWN := le_stage le_fbbank
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

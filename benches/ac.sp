@@ -14,7 +14,7 @@ vsource src 0 dc 0 ac 1
 xfixture src drv pin out vdds vdd vss load_return vss le_fixture_core rs={200-150*sel50}
 creturn load_return vss 10u
 rground load_return vss {rground}
-xdut pin out vdd vss vdds run run_b wide_b track track_b s200 s50 msel slew slew_b bias_ok le_analog
+xdut pin out vdd vss vdds run run_b wide_b track track_b s200 s50 msel bias_ok le_analog
 
 .control
 ac dec 40 1e6 20e6

@@ -10,7 +10,7 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 vsource src 0 dc 0 ac 1
 xfixture src drv pin out vdds vdd vss le_fixture rs={200-150*sel50}
-xdut pin out vdd vss vdds run run_b wide_b track track_b s200 s50 msel slew slew_b bias_ok le_analog
+xdut pin out vdd vss vdds run run_b wide_b track track_b s200 s50 msel bias_ok le_analog
 
 .control
 noise v(out) vsource dec 20 1e6 20e6

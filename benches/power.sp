@@ -29,7 +29,7 @@ xdut pin out vdd vss vdds en sel clk rst_n ready lucidecho
 vsupply_ref vdd_ref 0 {vdd}
 vref_source src_ref 0 dc 0
 xref_fixture src_ref drv_ref pin_ref out_ref vdds_ref vdd_ref 0 le_fixture rs=50
-xref pin_ref out_ref vdd_ref 0 vdds_ref run run_b wide_b track track_b s200 s50 msel slew slew_b bias_ok_ref le_analog
+xref pin_ref out_ref vdd_ref 0 vdds_ref run run_b wide_b track track_b s200 s50 msel bias_ok_ref le_analog
 .include static_controls.sp
 
 vclock_setup clk_setup 0 pulse(0 {vdd} 10n 1n 1n 9n 20n 100)

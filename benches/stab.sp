@@ -22,12 +22,11 @@ vground vss 0 0
 vsource src 0 dc 0
 xfixture src drv pin out vdds vdd vss le_fixture rs={200-150*sel50}
 
-xstage pin out vdd vss vdds g vmr_gate vmr vref run run_b wide_b vddr le_stage
+xstage pin out vdd vss vdds g vmr_gate vmr vref run run_b wide_b le_stage
 xbank bank_in out s200 s50 vss le_fbbank
 xbias vdd vss run run_b msel iota vref bias_ok le_bias
 xota vdd vss vmr vref ota_out iota run le_ota
 xhold vdd vss ota_out g track track_b le_hold
-xslew vdd vss vdds vddr slew slew_b g wide_b le_slew
 * le_analog's estimated route loads
 cw_in pin vss 24f
 cw_out out vss 26f

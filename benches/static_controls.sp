@@ -1,4 +1,4 @@
-* Static control bits for benches of le_analog: awake, S1 closed, no slew assist, setting from sel50
+* Static control bits for benches of le_analog: awake, S1 closed, setting from sel50
 * (wide_b low turns on the wide header section of the 50 Ohm setting). Each bit is fed
 * through 100 Ohm, as a logic cell's output would: ideal sources straight on these gates
 * stopped transients in their first picoseconds.
@@ -18,7 +18,3 @@ vs50 s50_level 0 {vdd*sel50}
 rs50 s50_level s50 100
 vmsel msel_level 0 {vdd*sel50}
 rmsel msel_level msel 100
-vslew slew_level 0 0
-rslew slew_level slew 100
-vslew_b slew_b_level 0 {vdd}
-rslew_b slew_b_level slew_b 100

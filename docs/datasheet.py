@@ -32,7 +32,7 @@ PENDING = ROOT / "signoff" / "pending"
 TEXT = ROOT / "docs" / "datasheet_text.md"
 RTL = ROOT / "rtl" / "le_ctrl.sv"
 DOCS = ROOT / "docs"
-LEAVES = ["le_stage", "le_fbbank", "le_bias", "le_ota", "le_hold", "le_slew"]
+LEAVES = ["le_stage", "le_fbbank", "le_bias", "le_ota", "le_hold"]
 PLOTS = ["gain", "s11", "nf", "wake", "mismatch", "model", "compression"]
 
 # figures of command benches come from no transistor netlist of their own

@@ -310,7 +310,7 @@ def port(name, layer, x1, y1, x2, y2):
     top.shapes(ly.layer(*TXT[layer])).insert(db.DText(name, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
 
-for net in ("IN", "OUT", "VDD", "VSS", "VDDS", "G", "GR", "VMR", "VREF", "RUN_B", "WIDE_B", "VDDR"):
+for net in ("IN", "OUT", "VDD", "VSS", "VDDS", "G", "GR", "VMR", "VREF", "RUN_B", "WIDE_B"):
     x, w, y1, y2 = ends[net]
     port(net, M3, x - w / 2, y1, x + w / 2, y1 + 1.0)
 run = [r for n, r, i, g in m2 if n == "RUN"][0]

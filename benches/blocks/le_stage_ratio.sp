@@ -22,7 +22,7 @@ vwide wide 0 {vdd}
 vdd200 vdd200 0 {vdd}
 vg200 g200 0 {g_200}
 vgr200 gr200 0 {g_200}
-x200 in200 out200 vdd200 0 vdds200 g200 gr200 vmr200 vref200 run run_b wide vddr200 le_stage
+x200 in200 out200 vdd200 0 vdds200 g200 gr200 vmr200 vref200 run run_b wide le_stage
 rf200 in200 out200 2.2k
 cl200 out200 0 2p
 rl200 out200 ret200 5k
@@ -34,7 +34,7 @@ iref200 0 vref200 16.8u
 vdd50 vdd50 0 {vdd}
 vg50 g50 0 {g_50}
 vgr50 gr50 0 {g_50}
-x50 in50 out50 vdd50 0 vdds50 g50 gr50 vmr50 vref50 run run_b 0 vddr50 le_stage
+x50 in50 out50 vdd50 0 vdds50 g50 gr50 vmr50 vref50 run run_b 0 le_stage
 rf50 in50 out50 550
 cl50 out50 0 2p
 rl50 out50 ret50 5k

@@ -16,7 +16,7 @@ vsource src 0 dc 0 ac 1
 iinject 0 out dc 0 ac 0
 xfixture src drv pin out vdds vdd vss le_fixture rs={200-150*sel50}
 vsense pin in dc 0
-xdut in out vdd vss vdds run run_b wide_b track track_b s200 s50 msel slew slew_b bias_ok le_analog
+xdut in out vdd vss vdds run run_b wide_b track track_b s200 s50 msel bias_ok le_analog
 
 .control
 set wr_singlescale

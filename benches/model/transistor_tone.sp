@@ -12,7 +12,7 @@ LucidEcho model bench: the transistors' tone stepped in amplitude, both settings
 vsupply vdd 0 {vdd}
 vground vss 0 0
 xfixture src drv pin out vdds vdd vss le_fixture rs={200-150*sel50}
-xdut pin out vdd vss vdds run run_b wide_b track track_b s200 s50 msel slew slew_b bias_ok le_analog
+xdut pin out vdd vss vdds run run_b wide_b track track_b s200 s50 msel bias_ok le_analog
 
 .control
 print tone_hz tone_step_s tone_steps

@@ -19,7 +19,7 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 vsource src 0 dc 0 sin(0 2m 5e6)
 xfixture src drv pin out vdds vdd vss le_fixture rs={200-150*sel50}
-xdut pin out vdd vss vdds run run_b wide_b track track_b s200 s50 msel slew slew_b bias_ok le_analog
+xdut pin out vdd vss vdds run run_b wide_b track track_b s200 s50 msel bias_ok le_analog
 
 * power path
 vrun run_level 0 pwl(0 {vdd} {sleep+delay} {vdd} {sleep+delay+edge} 0
@@ -31,12 +31,6 @@ rrun_b run_b_level run_b 100
 vwide_b wide_b_level 0 pwl(0 {vdd*(1-sel50)} {sleep+delay} {vdd*(1-sel50)} {sleep+delay+edge} {vdd}
 + {wake+delay} {vdd} {wake+delay+edge} {vdd*(1-sel50)})
 rwide_b wide_b_level wide_b 100
-
-* slew assist off: no setting change here
-vslew slew_level 0 0
-rslew slew_level slew 100
-vslew_b slew_b_level 0 {vdd}
-rslew_b slew_b_level slew_b 100
 
 * hold switch S1
 vtrack track_level 0 pwl(0 {vdd} {sleep} {vdd} {sleep+edge} 0

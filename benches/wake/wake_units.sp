@@ -35,10 +35,10 @@ vclock_setup clk_setup 0 pulse(0 {vdd} 10n 1n 1n 9n 20n 100)
 
 * the units: source and fixture from their far-end DC sources, SEL and CLK through 50 Ohm
 .subckt wake_unit level bypass return en rst_n clk_setup vdd vss pin out vdds run track s200 s50
-+ msel slew bias_ok clk sel rs=200 sel_before=0 sel_after=0 clk_on=1 clk_period=20n
++ msel bias_ok clk sel rs=200 sel_before=0 sel_after=0 clk_on=1 clk_period=20n
 vtone src level dc 0 sin(0 {tone} 5e6 {t_tone})
 xfixture src drv pin out vdds vdd vss return bypass le_fixture_core rs={rs}
-xcore pin out vdd vss vdds run track s200 s50 msel slew bias_ok lucidecho_core
+xcore pin out vdd vss vdds run track s200 s50 msel bias_ok lucidecho_core
 * CLK around the sleep's entry and from 5 us before the wake; its edges set the time steps
 vclock_entry clk_entry clk_setup pulse(0 {vdd*clk_on} {t_clock} 1n 1n {clk_period/2-1n} {clk_period}
 + {floor((t_sleep+5u-t_clock)/clk_period)})
@@ -52,45 +52,45 @@ vlevel_a level_a 0 dc 0
 vbypass_a bypass_a 0 dc 0
 vreturn_a return_a 0 dc {0.2*vdd}
 xu_a level_a bypass_a return_a en rst_n clk_setup vdd vss pin_a out_a vdds_a run_a track_a
-+ s200_a s50_a msel_a slew_a bias_ok_a clk_a sel_a wake_unit rs={rs_before_a}
++ s200_a s50_a msel_a bias_ok_a clk_a sel_a wake_unit rs={rs_before_a}
 + sel_before={sel_before_a} sel_after={sel_after_a} clk_on={clk_a} clk_period={clk_period_a}
 vlevel_b level_b 0 dc 0
 vbypass_b bypass_b 0 dc 0
 vreturn_b return_b 0 dc {0.2*vdd}
 xu_b level_b bypass_b return_b en rst_n clk_setup vdd vss pin_b out_b vdds_b run_b track_b
-+ s200_b s50_b msel_b slew_b bias_ok_b clk_b sel_b wake_unit rs={rs_before_b}
++ s200_b s50_b msel_b bias_ok_b clk_b sel_b wake_unit rs={rs_before_b}
 + sel_before={sel_before_b} sel_after={sel_after_b} clk_on={clk_b} clk_period={clk_period_b}
 vlevel_c level_c 0 dc 0
 vbypass_c bypass_c 0 dc 0
 vreturn_c return_c 0 dc {0.2*vdd}
 xu_c level_c bypass_c return_c en rst_n clk_setup vdd vss pin_c out_c vdds_c run_c track_c
-+ s200_c s50_c msel_c slew_c bias_ok_c clk_c sel_c wake_unit rs={rs_before_c}
++ s200_c s50_c msel_c bias_ok_c clk_c sel_c wake_unit rs={rs_before_c}
 + sel_before={sel_before_c} sel_after={sel_after_c} clk_on={clk_c} clk_period={clk_period_c}
 vlevel_d level_d 0 dc 0
 vbypass_d bypass_d 0 dc 0
 vreturn_d return_d 0 dc {0.2*vdd}
 xu_d level_d bypass_d return_d en rst_n clk_setup vdd vss pin_d out_d vdds_d run_d track_d
-+ s200_d s50_d msel_d slew_d bias_ok_d clk_d sel_d wake_unit rs={rs_before_d}
++ s200_d s50_d msel_d bias_ok_d clk_d sel_d wake_unit rs={rs_before_d}
 + sel_before={sel_before_d} sel_after={sel_after_d} clk_on={clk_d} clk_period={clk_period_d}
 vlevel_e level_e 0 dc 0
 vbypass_e bypass_e 0 dc 0
 vreturn_e return_e 0 dc {0.2*vdd}
 xu_e level_e bypass_e return_e en rst_n clk_setup vdd vss pin_e out_e vdds_e run_e track_e
-+ s200_e s50_e msel_e slew_e bias_ok_e clk_e sel_e wake_unit rs={rs_before_e}
++ s200_e s50_e msel_e bias_ok_e clk_e sel_e wake_unit rs={rs_before_e}
 + sel_before={sel_before_e} sel_after={sel_after_e} clk_on={clk_e} clk_period={clk_period_e}
 vlevel_f level_f 0 dc 0
 vbypass_f bypass_f 0 dc 0
 vreturn_f return_f 0 dc {0.2*vdd}
 xu_f level_f bypass_f return_f en rst_n clk_setup vdd vss pin_f out_f vdds_f run_f track_f
-+ s200_f s50_f msel_f slew_f bias_ok_f clk_f sel_f wake_unit rs={rs_before_f}
++ s200_f s50_f msel_f bias_ok_f clk_f sel_f wake_unit rs={rs_before_f}
 + sel_before={sel_before_f} sel_after={sel_after_f} clk_on={clk_f} clk_period={clk_period_f}
 
-xcontrol clk_a rst_n en sel_a bias_ok_a run_a track_a s200_a s50_a msel_a ready_a slew_a
-+ clk_b rst_n en sel_b bias_ok_b run_b track_b s200_b s50_b msel_b ready_b slew_b
-+ clk_c rst_n en sel_c bias_ok_c run_c track_c s200_c s50_c msel_c ready_c slew_c
-+ clk_d rst_n en sel_d bias_ok_d run_d track_d s200_d s50_d msel_d ready_d slew_d
-+ clk_e rst_n en sel_e bias_ok_e run_e track_e s200_e s50_e msel_e ready_e slew_e
-+ clk_f rst_n en sel_f bias_ok_f run_f track_f s200_f s50_f msel_f ready_f slew_f vdd vss le_ctrl_units
+xcontrol clk_a rst_n en sel_a bias_ok_a run_a track_a s200_a s50_a msel_a ready_a
++ clk_b rst_n en sel_b bias_ok_b run_b track_b s200_b s50_b msel_b ready_b
++ clk_c rst_n en sel_c bias_ok_c run_c track_c s200_c s50_c msel_c ready_c
++ clk_d rst_n en sel_d bias_ok_d run_d track_d s200_d s50_d msel_d ready_d
++ clk_e rst_n en sel_e bias_ok_e run_e track_e s200_e s50_e msel_e ready_e
++ clk_f rst_n en sel_f bias_ok_f run_f track_f s200_f s50_f msel_f ready_f vdd vss le_ctrl_units
 
 * quiescent references: le_analog awake with static controls, one a setting, each from its
 * own source and with the same tone
@@ -98,10 +98,10 @@ vsupply_ref vdd_ref 0 {vdd}
 vtone_ref src_ref 0 dc 0 sin(0 {tone} 5e6 {t_tone})
 xref200_fixture src_ref drv_ref200 pin_ref200 out_ref200 vdds_ref200 vdd_ref 0 le_fixture rs=200
 xref200 pin_ref200 out_ref200 vdd_ref 0 vdds_ref200 on200 off200 on200 on200 off200 on200 off200
-+ off200 off200 on200 bias_ok_ref200 le_analog
++ off200 bias_ok_ref200 le_analog
 xref50_fixture src_ref drv_ref50 pin_ref50 out_ref50 vdds_ref50 vdd_ref 0 le_fixture rs=50
 xref50 pin_ref50 out_ref50 vdd_ref 0 vdds_ref50 on50 off50 off50 on50 off50 off50 on50 on50
-+ off50 on50 bias_ok_ref50 le_analog
++ bias_ok_ref50 le_analog
 von on_level 0 {vdd}
 voff off_level 0 0
 ron200 on_level on200 100
@@ -112,7 +112,7 @@ roff50 off_level off50 100
 .control
 foreach u a b c d e f
   save v(pin_{$u}) v(out_{$u}) v(xu_{$u}.drv) v(vdds_{$u}) v(xu_{$u}.xcore.track) v(xu_{$u}.xcore.xanalog.g)
-  save v(s200_{$u}) v(s50_{$u}) v(msel_{$u}) v(slew_{$u})
+  save v(s200_{$u}) v(s50_{$u}) v(msel_{$u})
 end
 save v(en)
 save v(pin_ref200) v(out_ref200) v(vdds_ref200) v(pin_ref50) v(out_ref50) v(vdds_ref50)

@@ -1,15 +1,13 @@
 * le_analog: the five leaves of the LucidEcho amplifier
 
-.subckt le_analog IN OUT VDD VSS VDDS RUN RUN_B WIDE_B TRACK TRACK_B S200 S50 MSEL SLEW SLEW_B BIAS_OK
+.subckt le_analog IN OUT VDD VSS VDDS RUN RUN_B WIDE_B TRACK TRACK_B S200 S50 MSEL BIAS_OK
 * the replica headers (GR) hang on OTA_OUT, the main headers on the held G
-xstage IN OUT VDD VSS VDDS G OTA_OUT VMR VREF RUN RUN_B WIDE_B VDDR le_stage
+xstage IN OUT VDD VSS VDDS G OTA_OUT VMR VREF RUN RUN_B WIDE_B le_stage
 xbank IN OUT S200 S50 VSS le_fbbank
 xbias VDD VSS RUN RUN_B MSEL IOTA VREF BIAS_OK le_bias
 * VMR on the non-inverting input: the PMOS header already inverts
 xota VDD VSS VMR VREF OTA_OUT IOTA RUN le_ota
 xhold VDD VSS OTA_OUT G TRACK TRACK_B le_hold
-* VDDS slew assist: a wake into a changed setting pulls VDDS to a copy of the stage branch
-xslew VDD VSS VDDS VDDR SLEW SLEW_B G WIDE_B le_slew
 
 * Routes outside the drawn cells, as estimated loads. Each drawn cell's extraction holds only
 * its own wires. Stated route: the bank 2 um below the stage, its IN pin under the stage's IN

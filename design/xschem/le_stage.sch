@@ -17,7 +17,6 @@ C {devices/iopin.sym} 40 160 0 0 {name=p9 lab=VREF}
 C {devices/ipin.sym} 40 180 0 0 {name=p10 lab=RUN}
 C {devices/ipin.sym} 40 200 0 0 {name=p11 lab=RUN_B}
 C {devices/ipin.sym} 40 220 0 0 {name=p12 lab=WIDE_B}
-C {devices/iopin.sym} 40 240 0 0 {name=p13 lab=VDDR}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 100 0 0 {name=MH l=0.45u w=200u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l12 lab=VDD}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l13 lab=G}
