@@ -53,3 +53,51 @@ standard cells.
 - VDD leakage with SLEW low is 0.43 uA at ff_hot, over the 0.1 uA aim: the lv logic and the off
   lv PMOS mirrors. VDDS leakage is 0.12 to 0.16 uA (the aim is 0.2).
 - Random offset not simulated: the pair is 4 x 5/1 um and the folded path adds the mirrors' part.
+
+## The IN precharge: a second one-crossing pull, first cut
+Added on the new port IN: a comparator of IN against the copy's gate-drain node VMM (an lv
+PMOS pair, 4/0.5, onto an NMOS mirror and a gain stage, for 0.18 to 0.40 V of common mode), a
+direction latch and a DONEI latch as for VDDS, and an lv pull-up (40/0.13) and pull-down
+(20/0.13) on IN with gates at diode levels of 6 IB. The copy and the bias now stay on until
+both pulls are done (AEN is SLEW and not both DONEs). The IN pull does not wait for the VDDS
+pull's DONE: VMM needs VDDM, not VDDS, so it is valid at ARM, and waiting would leave the pin
+less than 1 us after the 0.8 to 1.4 us VDDS pull.
+
+Held: VMM is within +1.7 mV of the new setting's quiescent pin level at ARM (200 to 50 Ohm,
++0.3 to +1.7 mV at tt, ss_hot, ff_hot, ss_hot_bcs; 50 to 200 Ohm, -0.02 to +0.12 mV). With
+SLEW low gain, S11 and NF move by at most 0.06 dB at tt and ff_hot; the leaf adds 37 fF on IN.
+
+### What failed
+- **The comparator sees the pin, not the capacitor.** The pull's current flows through the
+  coupling capacitor and Rs, so the pin is the capacitor's level plus I Rs: the moment the
+  pull turns on the pin steps past VMM (by 0.2 to 0.35 V at 4 to 7 mA into 50 Ohm; to near
+  0 V at 200 Ohm), the comparator flips 10 to 20 ns after ARM and DONEI latches. The
+  capacitor moves by under 1 mV; at 3 us IN is still 34 to 54 mV short at tt, and the gain at
+  2 us is what it was without the pull (200 to 50 Ohm -7.0, -13.0, -16.6, -10.7 dB at tt,
+  ss_hot, ff_hot, ss_hot_bcs; 50 to 200 Ohm -26.5, -29.1, -33.3, -29.5 dB). ss_cold: no
+  operating point, as before.
+- **50 to 200 Ohm can't be met from within the rails.** Moving the 100 nF by 83 to 110 mV in
+  1.5 us needs 5.5 to 7 mA through 200 Ohm, which puts the pin 1.1 to 1.5 V below the
+  capacitor's 0.29 to 0.38 V. A pull to VSS gets at most (0.33 - 0) / 200 = 1.7 mA (1.5 to
+  1.7 mA measured), 5 us or more for the move. No pin precharge on a 0 to 1.2 V pin does it.
+- A relaxation variant tried at tt (the pull on while the comparator agrees, DONEI only when a
+  mismatch outlasts 120 ns) pulsed until 3 us without latching: the 5 mV tone on the pin keeps
+  breaking the mismatch near the target. VDDS's overshoot rose from 7 to 22 mV and the pin
+  ended 8 mV high (200 to 50 Ohm) and 17 mV low (50 to 200). Not kept.
+- IN leakage with SLEW low is 86 to 100 nA at ff_hot (the lv pull-up), over the 20 nA aim
+  (0.05 mV of drift in 50 us); VDD leakage rose to 0.61 uA.
+
+### Fix
+The 200 to 50 Ohm direction needs a comparison made with the pull off (a pull in bursts, the
+pin sampled after each), which bounds the error by the stage's pull on the pin while VDDS
+still moves. The 50 to 200 Ohm direction has no fix on the pin: it needs the same quiescent
+level in both settings (switched sections at equal current density, notes/vdds_slew.md).
+
+## Taken out
+With le_slew in le_analog, the ss_cold operating point of the ac, noise and stab benches landed
+on a false solution again (VDDS near 0 V, 200 Ohm gain -3.5 dB, 16 transient fallbacks in
+stab), and the six-unit wake bench did not finish within signoff's 30 minutes at tt, ss_hot,
+ff_hot or ss_hot_bcs (the lead's runs on the commit "Merge branch 'helper-e'"); without the leaf
+the same benches converge at ss_cold with no fallback. Since the wake into a changed setting is
+limited by the pin's level, which no pull can fix (above), the leaf and its schematic were
+taken out of the design; this note keeps what was learnt.

@@ -71,3 +71,25 @@ they remove the move, and pointed out that they keep C_in and the 50 Ohm current
 Their cost is the 200 Ohm gm at equal current density (gm/ID 21 today against 14), about a
 third, which the 200 Ohm NF (0.2 to 0.5 dB of margin) may not afford, and a redrawn stage.
 The assist was kept for this change; the sections stay the alternative if it misses.
+
+## Three attempts, and where the change wake stands
+1. The assist against VDDR (the proposal above): shown wrong by the review's scratch runs, VDDS
+   first pulled the wrong way (28 mV short at tt, 265 mV at ss_hot_bcs).
+2. The assist against its own 1/8 copy of the stage on the held G, one latched pull (le_slew,
+   notes on it): VDDS within 5 mV of its new level 0.72 to 1.43 us after EN at tt, ss_hot,
+   ff_hot and ss_hot_bcs, both ways. The gain at 2 us was still 7 to 17 dB low (200 to 50 Ohm)
+   and 26 to 33 dB low (50 to 200 Ohm): the quiescent level of IN moves 83 to 107 mV between the
+   settings (0.251 / 0.334 V at tt, 0.185 / 0.290 V at ff_hot), and the 100 nF coupling
+   capacitor, recharged only through the matched source (about 2 Rs x 100 nF, 10 to 40 us),
+   holds the old level. With the capacitor preset to the new level the gain was within +0.06
+   to +0.26 dB at 2 us.
+3. A pin precharge in the same leaf: a pull on IN through the coupling capacitor steps the pin
+   by I x Rs, so its comparator stops at once; and from 50 to 200 Ohm the 5.5 to 7 mA needed
+   would put the pin 1.1 to 1.5 V below ground. No pull inside the rails can do it.
+So the wake into a changed setting is out of reach with this stage: both VDDS and the pin's
+quiescent level differ between the settings. It needs the same quiescent point in both, which
+is what inverter sections switched at equal current density give (the review's alternative,
+at a cost in the 200 Ohm gm and NF still to be measured on a redrawn stage). The assist was
+taken out (it also broke the ss_cold operating point and slowed the wake bench past its
+30 minutes). The wake bench runs both change wakes with CLK at 50 MHz, and the wake rows,
+which fold them in, stay listed with their figures.
