@@ -35,7 +35,7 @@ wake needs no new settling of the bias.
 | VSS | ground | 0 V | Ground of every block and of the VDDS bypass. |
 | VDDS | bypass | set by the bias loop | Virtual supply of the input inverter. It needs 100 nF to VSS off chip and must carry no other load. It is cut off in sleep and keeps its voltage on the bypass. |
 | EN | digital input | VDD logic | 1 is awake, 0 is asleep. It acts on the power path without CLK. |
-| SEL | digital input | VDD logic | 0 selects the 200 Ohm setting, 1 the 50 Ohm setting. A change is applied on CLK. |
+| SEL | digital input | VDD logic | 0 selects the 200 Ohm setting, 1 the 50 Ohm setting. Awake, a change is applied on CLK; in sleep and reset, at once. |
 | CLK | digital input | VDD logic, 10 to 50 MHz | The probe's clock, for the reconnect timer and setting changes. It may be stopped. |
 | RST_N | digital input | VDD logic | Asynchronous reset, active low. In reset the amplifier sleeps, and the next wake is cold. |
 | READY | digital output | VDD logic | High once the amplifier is awake with its hold switch reconnected and the selected setting applied. |
@@ -127,13 +127,20 @@ The replica's header hangs on the OTA's output, not on the held gate, so the rep
 again as soon as the bias and the OTA are up, with S1 still open. S1 recloses later, when the
 reconnect timer runs out or the bias reports that it has started, whichever comes first, and by
 then the OTA's output sits at the level that G held. With CLK stopped or slow, S1 recloses on the
-bias alone. The wake rows hold with CLK at 50 MHz and with CLK stopped; 10 and 20 MHz are a
+bias alone. The warm wakes run with CLK at 50 MHz and with CLK stopped; 10, 20 and 40 MHz are a
 recorded sweep (`make wake-cases`).
 
-A wake after a reset, or after SEL was changed during sleep, is cold: S1 closes at once, and
-VDDS settles again to the new setting's level on its 100 nF. That wake is measured in both directions, with CLK at 50 MHz and stopped, by `make wake-cases`, whose recorded results page (docs/wake_cases_results.md) gives each figure; no row binds it. A change of SEL
-while awake is made before it is broken: both feedback switches are on for a few CLK cycles,
-and VDDS settles again over tens of microseconds, bound by no row.
+In sleep and in reset the bank and MSEL follow SEL at once, with CLK running or stopped: the
+stage draws nothing then, so no overlap is needed. A wake after a reset is cold: S1 closes at
+once, since G holds no level. A wake into a setting other than the one the amplifier went to
+sleep in recloses S1 after the normal delay, onto the replica loop's own level. That wake is
+slow, and it misses the 2 us of the wake rows: VDDS sits 180 to 235 mV apart in the two
+settings and the quiescent level of IN 83 to 107 mV apart, and the off-chip 100 nF on each must
+recharge, the coupling capacitor only through the matched source (tens of microseconds). The
+wake bench runs it both ways, and the open items give the figures. For a fast wake, change SEL
+while awake, well before the next sleep: the change is made before it is broken (both
+feedback switches on for a few CLK cycles) and VDDS and IN settle again over tens of
+microseconds, bound by no row.
 
 SEL must be stable from 10 ns before EN rises until 10 ns after it. A change inside that window
 may start either a cold wake or a warm one; the bank settles at the new setting either way.
