@@ -626,7 +626,7 @@ class Plots:
             axis.set_xscale("symlog", linthresh=0.1)
             axis.grid(True, linewidth=0.3)
         figure.supxlabel("time from EN rising (us)", fontsize=10)
-        figure.supylabel(f"gain less its value before sleep (dB, clipped at +-{WAKE_CLIP_DB:g})", fontsize=9)
+        figure.supylabel(f"gain less its final value (dB, clipped at +-{WAKE_CLIP_DB:g})", fontsize=9)
         axes.flat[0].legend(fontsize=7)
         return self.save(figure, "wake")
 

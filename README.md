@@ -37,52 +37,59 @@ again with S1 still open, so S1 recloses onto the level that G held.
 ## Results
 
 Every figure below comes from CI's `signoff run signoff/lucidecho.toml` (`bash .ci/run` on a
-clean clone of the commit "Power bench starts VDDS at 0.7 V and the sleep bench at reltol
-5e-5", with an empty HOME: 14 min wall, 70 CPU-min on 8 cores), which ended SIGNOFF OPEN: every
-row that fails is in `signoff/pending`. That run's own datasheet step failed on the model
-bench's renamed noise records; the generator was mended and `docs/datasheet.md` made from that
-same run. The stage and the feedback bank are simulated extracted (capacitance only), with the
-routes between them as estimated loads; le_bias, le_ota and le_hold are schematics, so every
-transistor figure is "extracted". The model rows are the Verilog-A model's, fitted to that core
-at each corner. "-" is a corner where the row is not bound.
+clean clone of the commit "Pending with the change wakes as misses of the wake rows", with an
+empty HOME: 25.5 min wall, 123 CPU-min on 8 cores), which ended SIGNOFF OPEN: the two wake rows
+fail, since they take in the wake into a setting changed during the sleep, and both are listed
+in `signoff/pending`. `docs/datasheet.md` was made from that run. The stage and the feedback
+bank are simulated extracted (capacitance only), with the routes between them as estimated
+loads; le_bias, le_ota and le_hold are schematics, so every transistor figure is "extracted"
+in the datasheet's sense of a drawn core. The model rows are the Verilog-A model's, fitted to
+that core at each corner. "-" is a corner where the row is not bound.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ss_hot_bcs |
 |---|---|---|---|---|---|---|
-| gain, 200 Ohm (dB) | 18 to 22 | 20.78 | 20.78 | 20.26 | 20.55 | 20.83 |
-| gain, 50 Ohm (dB) | 18 to 22 | 20.53 | 20.69 | 20.34 | 20.32 | 20.54 |
+| gain, 200 Ohm (dB) | 18 to 22 | 20.84 | 20.82 | 20.28 | 20.62 | 20.84 |
+| gain, 50 Ohm (dB) | 18 to 22 | 20.58 | 20.72 | 20.36 | 20.38 | 20.55 |
 | flatness 1 to 20 MHz, 200 Ohm (dB) | 1.0 | 0.47 | 0.60 | 0.51 | 0.32 | 0.37 |
 | flatness 1 to 20 MHz, 50 Ohm (dB) | 1.0 | 0.05 | 0.06 | 0.06 | 0.03 | 0.04 |
-| NF at 5 MHz, 200 Ohm (dB) | 3.5 (stretch 3.0) | 2.56 | 2.51 | 3.07 | 2.74 | 2.82 |
-| NF at 5 MHz, 50 Ohm (dB) | 5.0 | 3.58 | 3.49 | 4.26 | 3.90 | 4.08 |
-| worst S11 1 to 20 MHz, 200 Ohm (dB) | -10 | -23.8 | -20.6 | -20.3 | -23.1 | -21.9 |
-| worst S11 1 to 20 MHz, 50 Ohm (dB) | -10 | -30.2 | -27.8 | -25.3 | -24.9 | -24.3 |
-| wake, 200 Ohm, worse of CLK 50 MHz and stopped (us) | 2.0 | 0.014 | 0.013 | 0.015 | 0.013 | 0.013 |
-| wake, 50 Ohm, worse of CLK 50 MHz and stopped (us) | 2.0 | 0.005 | 0.010 | 0.010 | 0.005 | 0.010 |
+| NF at 5 MHz, 200 Ohm (dB) | 3.5 (stretch 3.0) | 2.54 | 2.50 | 3.07 | 2.72 | 2.82 |
+| NF at 5 MHz, 50 Ohm (dB) | 5.0 | 3.57 | 3.48 | 4.25 | 3.88 | 4.08 |
+| worst S11 1 to 20 MHz, 200 Ohm (dB) | -10 | -23.9 | -20.7 | -20.4 | -22.7 | -21.9 |
+| worst S11 1 to 20 MHz, 50 Ohm (dB) | -10 | -29.8 | -28.0 | -25.5 | -24.5 | -24.2 |
+| wake, 200 Ohm, worst of CLK 50 MHz, CLK stopped and a change into it (us) | 2.0 | 9.0 | 9.0 | 9.0 | 9.0 | 9.0 |
+| wake, 50 Ohm, the same (us) | 2.0 | 9.0 | 9.0 | 9.0 | 9.0 | 9.0 |
+| of which the warm wakes, 200 Ohm, CLK 50 MHz and stopped (us) | (information) | 0.014 | 0.013 | 0.015 | 0.013 | 0.013 |
+| of which the warm wakes, 50 Ohm (us) | (information) | 0.005 | 0.010 | 0.010 | 0.005 | 0.010 |
 | G's move after S1 recloses, 200 Ohm (mV) | 1.0 (own row) | 0.31 | 0.22 | 0.21 | 0.33 | 0.20 |
-| G's move after S1 recloses, 50 Ohm (mV) | 1.0 (own row) | 2.89 | 10.71 | 11.36 | 2.51 | 21.25 |
-| quiescent offset before sleep, 200 Ohm (mV) | 5 (own row) | 0.18 | 0.15 | 0.36 | 0.09 | 0.31 |
-| quiescent offset before sleep, 50 Ohm (mV) | 5 (own row) | 0.02 | 0.34 | 0.53 | 0.12 | 0.62 |
-| gain before sleep against the copy, 200 Ohm (dB) | 0.2 (own row) | 0.000 | 0.000 | 0.000 | 0.002 | 0.000 |
-| gain before sleep against the copy, 50 Ohm (dB) | 0.2 (own row) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| G drift over the sleep (mV) | 1.0 (own row) | 0.23 | 0.14 | 0.13 | 0.34 | 0.10 |
+| G's move after S1 recloses, 50 Ohm (mV) | 1.0 (own row) | 0.32 | 0.23 | 0.21 | 0.35 | 0.21 |
+| quiescent offset before sleep, 200 Ohm (mV) | 5 (own row) | 0.26 | 0.15 | 0.40 | 0.15 | 0.35 |
+| quiescent offset before sleep, 50 Ohm (mV) | 5 (own row) | 0.11 | 0.42 | 0.74 | 0.02 | 0.92 |
+| gain before sleep against the copy, 200 Ohm (dB) | 0.2 (own row) | 0.000 | 0.000 | 0.000 | 0.004 | 0.000 |
+| gain before sleep against the copy, 50 Ohm (dB) | 0.2 (own row) | 0.001 | 0.000 | 0.000 | 0.000 | 0.000 |
+| G drift over the sleep (mV) | 1.0 (own row) | 0.23 | 0.14 | 0.13 | 0.37 | 0.10 |
 | VDDS change over the sleep, 200 Ohm (mV) | 3 (own row) | 0.000 | 0.000 | 0.001 | 0.004 | 0.001 |
 | VDDS change over the sleep, 50 Ohm (mV) | 3 (own row) | 0.000 | 0.000 | 0.001 | 0.003 | 0.001 |
-| sleep current, CLK at 50 MHz, worse setting (uA) | 5.0 at ff_hot | - | - | - | 1.94 | - |
-| active power, 50 Ohm (mW) | 3.0 at tt | 1.93 | - | - | - | - |
+| sleep current, CLK at 50 MHz, worse setting (uA) | 5.0 at ff_hot | - | - | - | 1.96 | - |
+| active power, 50 Ohm (mW) | 3.0 at tt | 1.96 | - | - | - | - |
 | saturation margin of MN and MP (mV) | 0 at ss_cold | - | 202 | - | - | - |
-| feedback switch Ron, 200 Ohm (% of RF) | 5 | 1.06 | 1.60 | 1.37 | 0.92 | 1.74 |
-| feedback switch Ron, 50 Ohm (% of RF) | 5 | 1.35 | 2.32 | 2.00 | 1.05 | 2.73 |
-| phase margin, shunt-feedback loop (deg) | 45 | 166.9 | 157.3 | 150.3 | 164.8 | 158.1 |
-| phase margin, replica loop, S1 closed and open (deg) | 45 | 64.9 | 66.8 | 67.8 | 63.9 | 72.2 |
-| replica loop DC gain, worse setting (dB) | 30 (own row) | 42.9 | 41.7 | 40.3 | 35.3 | 34.6 |
-| bias start-up (us) | 2.0 | 0.42 | 0.47 | 0.34 | 0.34 | 0.08 |
-| model against transistors, gain at 5 MHz (dB) | 0.5 | 0.004 | 0.005 | 0.004 | 0.003 | 0.003 |
-| model against transistors, NF from 100 Ohm (dB) | 0.2 (own row) | 0.007 | 0.004 | 0.006 | 0.013 | 0.006 |
-| model's output 1 dB compression (mVpp) | 300 (stretch) | 466 | 626 | 462 | 247 | 473 |
+| feedback switch Ron, 200 Ohm (% of RF) | 5 | 1.07 | 1.60 | 1.37 | 0.92 | 1.75 |
+| feedback switch Ron, 50 Ohm (% of RF) | 5 | 1.35 | 2.33 | 2.00 | 1.06 | 2.73 |
+| phase margin, shunt-feedback loop (deg) | 45 | 168.3 | 157.3 | 150.3 | 163.0 | 158.2 |
+| phase margin, replica loop, lower of S1 closed and open (deg) | 45 | 64.1 | 65.6 | 66.7 | 63.2 | 70.9 |
+| replica loop DC gain, worse setting (dB) | 30 (own row) | 42.7 | 41.3 | 39.9 | 36.8 | 33.7 |
+| bias start-up (us) | 2.0 | 0.08 | 0.12 | 0.21 | 0.15 | 0.25 |
+| model against transistors, gain at 5 MHz (dB) | 0.5 | 0.004 | 0.005 | 0.005 | 0.003 | 0.003 |
+| model against transistors, NF from 100 Ohm (dB) | 0.2 (own row) | 0.015 | 0.007 | 0.009 | 0.034 | 0.012 |
+| model's output 1 dB compression (mVpp) | 300 (stretch) | 467 | 627 | 462 | 248 | 473 |
+
+The stab bench prints both margins of the replica loop: 88.3 to 90.9 deg with S1 closed and
+63.2 to 73.6 deg with S1 open, where G is tied to OTA_OUT through 100 MOhm so that the operating
+point is a true one (G within 0.6 mV of OTA_OUT at 85 C); no run of CI's logs took ngspice's
+transient fallback.
 
 Controller (schematic RTL and the routed netlist, one corner): bench failures 0, reset unknowns
-0, on the routed netlist 0 and 0; the routed block has 0 violations, setup slack 4.96 ns and
-hold slack 0.038 ns (helper's flow run). Gain over 16 mismatch samples at tt: see the datasheet.
+0, on the routed netlist 0 and 0; the routed block has 0 violations, setup slack 4.93 ns and
+hold slack 0.033 ns. Gain over 16 mismatch samples at tt: see the datasheet.
 
 The drawn cells' own sign-off (same CI run) ended SIGNOFF PASS for both: `signoff/le_stage.toml`
 (DRC, LVS, pex; main-to-replica current ratio read from the supply currents, within 7.6 to 8.4
@@ -94,18 +101,30 @@ loads in le_analog from the cells' pin positions and a stated route (24 fF on IN
 
 Mismatch is judged on the merged netlist, in which a group of fingers shares one draw of the
 kit's width and length errors, so its spread is the wider one: `make mismatch` ran the ac bench
-over the same 16 seeds at tt on both (docs/mismatch_results.md), gain sigma 0.172 / 0.121 dB
-merged against 0.139 / 0.094 dB with one device a finger (200 / 50 Ohm).
+over the same 16 seeds at tt on both (docs/mismatch_results.md, on an earlier bias), gain sigma
+0.172 / 0.121 dB merged against 0.139 / 0.094 dB with one device a finger (200 / 50 Ohm).
 
-The wake bench runs four amplifiers with their controllers through one 50 us sleep: each
-setting from its own source (5 mV of 5 MHz tone at the pin), with CLK at 50 MHz and with CLK
-stopped; each wake row is the worse of the two. S1 recloses 1.24 us after EN with CLK at
-50 MHz and 1.56 to 2.81 us after it (on BIAS_OK) with CLK stopped. The rows g_reconnect_200/50
-hold G's largest move in the 5 us after S1 recloses to 1 mV; they cover the warm wakes only.
-In the 50 Ohm setting with CLK at 50 MHz, G moves by more than that, as the bias core, loaded by
-the tripled IREF_LOOP units, has not settled 1.24 us after EN; that row is listed
-(notes/le_bias.md). The gain itself is back within 0.5 dB long before. Right after EN, OUT steps by some tens of mV for some tens of ns (information figures out_kick_*
-in the datasheet).
+The wake bench runs six amplifiers with their controllers through one 50 us sleep, each from its
+own source (5 mV of 5 MHz tone at the pin): each setting with CLK at 50 MHz and with CLK stopped,
+and SEL changed in the sleep each way (50 to 200 and 200 to 50 Ohm, CLK at 50 MHz), each driven
+after the change from its new setting's source. Each wake row is the worst of its setting's three
+wakes. The warm wakes take 0.005 to 0.015 us. S1 recloses 1.24 us after EN with CLK at 50 MHz
+and on BIAS_OK, 1.55 to 2.84 us after it, with CLK stopped; the bias has settled before that
+(le_bias's mirror now puts 0.7 pF on VP, not 5 pF; `make bias-settle` times VREF and OTA_OUT at
+every corner, 0.47 to 0.96 us), and G moves at most 0.35 mV after S1 recloses (rows
+g_reconnect_200/50, warm wakes). After a change in sleep the bank is in its new setting (the
+bench prints S200, S50 and MSEL: bank_change 1 at every corner) and S1 recloses after the normal
+delay, but the gain is still outside 0.5 dB at the record's end, 9 us after EN: VDDS is 137 to
+206 mV off 2 us after EN, and IN's quiescent level differs by 83 to 107 mV between the settings
+on a coupling capacitor that only the source can recharge. A VDDS slew assist and a pin precharge
+were built and taken out again (notes/vdds_slew.md, notes/le_slew.md); the change wake needs a
+stage with the same quiescent point in both settings. Right after EN, OUT steps by some tens of
+mV for some tens of ns (information figures out_kick_*).
+
+In sleep and in reset the controller's bank and MSEL follow SEL at once, with CLK running or
+stopped (set-and-clear flip-flops); awake, a change is made before it is broken. The sleep bench
+runs the routed netlist from a supply ramp with CLK in the sleep only, at every corner it is
+asked for (1.96 uA at ff_hot, 0.18 uA at tt).
 
 The model (`model/lucidecho.va`, OpenVAF) is a shunt-feedback stage in equations: a gain with
 two poles behind an output R and C, RF (with its own thermal noise) and CF from IN to OUT with
@@ -119,21 +138,21 @@ Its 5 MHz 1 dB point equals the transistors' by construction.
 The controller goes through the kit's stock OpenROAD flow (`flow/`, `make flow`, about a
 minute): CLK at 50 MHz with 5% derates, EN, SEL, RST_N and BIAS_OK constrained as asynchronous
 inputs. The controller's self-checking bench also runs on the routed netlist in Icarus (rows
-logic_routed and logic_routed_reset), and the sleep bench runs the routed netlist (109 cells) in
-both settings at ff_hot. SEL must be stable from 10 ns before EN rises until 10 ns after it.
+logic_routed and logic_routed_reset), and the sleep bench runs the routed netlist in both
+settings. SEL must be stable from 10 ns before EN rises until 10 ns after it.
 
 Planted faults, each a patch applied to a copy: the OTA's tail off (loop row), the constant-gm
 resistor drawn twice as wide (the model's own gain row), the 50 Ohm switch drawn at 6 fingers in
 both schematic and layout (ron_50, and ron_share in the bank's configuration), the hold switch
-not gated by EN, the overlap cut to one cycle and BIAS_OK out of the link (the controller's
-bench), and in the drawn cells a strap of the replica's wide header a row short, a feedback
-unit bypassed and a tenth-width switch (LVS).
+not gated by EN, the overlap cut to one cycle, BIAS_OK out of the link and a SEL change in sleep
+left to the clock (the controller's bench), and in the drawn cells a strap of the replica's wide
+header a row short, a feedback unit bypassed and a tenth-width switch (LVS).
 
-Listed in `signoff/pending`, and not signed off: G's reconnect move at ss_cold in the 50 Ohm
-setting, the model's stretch compression at ff_hot, the sleep bench at tt (it runs at ff_hot,
-its row's corner), the controller's and the bias's plan budgets, the corner crossings not rerun
-on this design, the wake cases recorded at tt and ss_hot only, and the wake measurement's
-listed test misses.
+Listed in `signoff/pending`, and not signed off: the two wake rows (the wake into a changed
+setting, three recorded attempts), the 200 Ohm NF's stretch at ss_hot and the model's stretch
+compression at ff_hot, the controller's unused slew output, the controller's and the bias's
+plan budgets, the corner crossings and wake cases not rerun in CI's design, the wake
+measurement's listed test misses, and the three leaves still undrawn.
 
 <p>
 <img src="docs/le_stage_layout.png" width="300" alt="le_stage layout">
@@ -158,13 +177,14 @@ second runs the tests.
 
 `make` alone installs the packages, netlists the xschem leaves, draws le_stage and le_fbbank
 (`build/gds/`), extracts them with their parallel fingers merged (`build/extracted/`), and
-builds the controller (Icarus images for the co-simulation, one with the four controllers of
+builds the controller (Icarus images for the co-simulation, one with the six controllers of
 the wake bench, and the routed netlist on the kit's cells for the sleep bench, through the
 stock flow). `make antenna` runs the kit's antenna deck on both drawn cells. `make signoff`
 runs the main sign-off over every corner; CI runs it and the two drawn cells' configurations
 with `bash .ci/run`. Recorded sweeps outside CI: `make crossings` (docs/crossings_results.md),
-`make wake-cases` (CLK at 10 and 20 MHz, a setting changed in sleep:
-docs/wake_cases_results.md) and `make mismatch` (the ac bench over the same 16 seeds on the
+`make wake-cases` (CLK at 10, 20 and 40 MHz, a setting changed in sleep with CLK stopped, at
+10 and at 20 MHz: docs/wake_cases_results.md), `make bias-settle` (the bias's settling after a
+sleep, every corner and setting) and `make mismatch` (the ac bench over the same 16 seeds on the
 merged and the per-finger netlist: docs/mismatch_results.md). `make model` runs the model
 bench at tt, `make flow` the controller's flow, `make logic-routed` the controller's bench on
 the routed netlist, and `make datasheet RUN_NAME="..."` writes the datasheet from the run in

@@ -79,3 +79,12 @@ took OUT at some phase of its 50 mV tone for its level.
 In these control loops `let a[k] = a[k] + x` with a vector index read back the wrong element,
 and `if name_{$u} = 0` kept the braces. Each unit's values are named vectors
 (`bypass_a`, `q_a_mv`), and an `if` tests a vector set just before it.
+
+## Six units, and the run's length
+The bench runs six amplifiers: each setting with CLK at 50 MHz and stopped, and a setting
+changed in the sleep each way. With six units one run took 15.5 to 17 min a corner on one
+thread (lead's runs at ss_cold and ff_hot, two at a time), against 9 min for four; the
+quiescent stops moved from 8 and 13 us to 6 and 9 us and the sleep from 20 to 14 us, and the
+record ends 9 us after the wake (the G window of 5 us after S1 recloses at up to 2.84 us
+fits). CI then took 25.5 min wall and 123 CPU-min on 8 cores. A change unit's bank state is
+printed as logic levels (s200_on_e and so on), apart from the nets' own names.
