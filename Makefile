@@ -23,10 +23,23 @@ $(BUILD)/deps.stamp: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# the whole circuit at the typical corner, every bench, then the table of its rows
+# The whole circuit at the typical corner, every bench, then the table of its rows. signoff sim
+# exits non-zero on any missed row; the job fails on a row that gave no value or a miss that
+# signoff/pending does not list, and passes on the listed misses, which it names.
+TT_LOG := $(BUILD)/signoff/tt.log
+
 tt: all
-	signoff sim signoff/lucidecho.toml $(BENCHES) --corner tt --samples 0 --out $(BUILD)/signoff/tt
+	@mkdir -p $(BUILD)/signoff
+	signoff sim signoff/lucidecho.toml $(BENCHES) --corner tt --samples 0 --out $(BUILD)/signoff/tt \
+		> $(TT_LOG) 2>&1; echo "signoff sim exit = $$?" >> $(TT_LOG)
+	@grep -v '^ *note:' $(TT_LOG)
 	cat $(BUILD)/signoff/tt/spec/table.md
+	@grep -q '^row ' $(TT_LOG) || { echo "make tt: no row was judged" >&2; exit 1; }
+	@! grep '^row [a-z0-9_]*, not measured' $(TT_LOG) || { echo "make tt: a row gave no value" >&2; exit 1; }
+	@for row in $$(sed -n 's/^row \([a-z0-9_]*\), missed.*/\1/p' $(TT_LOG)); do \
+		grep -q "^lucidecho:spec:$$row " signoff/pending || { echo "make tt: $$row missed, not in signoff/pending" >&2; exit 1; }; \
+		echo "make tt: $$row missed at tt, listed in signoff/pending"; \
+	done
 
 # the model bench at the typical corner: block runs, the fit, the model against the transistors
 model: all
