@@ -175,6 +175,11 @@ second runs the tests.
     make tt
     make test
 
+`make tt` took 16 min on a clean clone with an empty HOME (8 cores, 26 CPU-min, on the commit
+"make tt passes on the misses that signoff/pending lists") and exited 0. It fails on a row that
+gave no value or on a miss that `signoff/pending` does not list, and names the listed misses
+(at tt: the two wake rows, for the wake into a changed setting).
+
 `make` alone installs the packages, netlists the xschem leaves, draws le_stage and le_fbbank
 (`build/gds/`), extracts them with their parallel fingers merged (`build/extracted/`), and
 builds the controller (Icarus images for the co-simulation, one with the six controllers of

@@ -103,7 +103,7 @@ Figures come from CI's `signoff run` named in the README unless a row names anot
 
 | id | failing case | fix | run | figure | status |
 |---|---|---|---|---|---|
-| E1 | `make tt` exits 2 on a clean clone: the sleep bench stops at tt | the bench starts from a supply ramp, not from the gate-level operating point, and runs CLK in the sleep only (the bank follows SEL in reset) | sleep at tt and ff_hot; `make tt` on a clean clone | sleep 0.18 uA at tt (lead's run on the commit "Sleep bench from a supply ramp"), 1.96 uA at ff_hot; `make tt` MAKE_TT | fixed |
+| E1 | `make tt` exits 2 on a clean clone: the sleep bench stops at tt | the bench starts from a supply ramp, not from the gate-level operating point, and runs CLK in the sleep only (the bank follows SEL in reset) | sleep at tt and ff_hot; `make tt` on a clean clone | sleep 0.18 uA at tt (lead's run on the commit "Sleep bench from a supply ramp"), 1.96 uA at ff_hot; `make tt` on a clean clone exits 0 with every row measured, the two listed wake misses named | fixed |
 | E2 | CLK stopped, SEL changed in sleep: the bank stays in the old setting after the wake, READY low | the bank and MSEL follow SEL in sleep and reset through set-and-clear flip-flops; a wake into a changed setting recloses S1 after the normal delay; new bench checks; planted slip sleep_sel_clocked | logic, logic_routed; the wake bench's change units print S200, S50 and MSEL | bench failures 0 and on the routed netlist 0; the slip caught (42 failures); the bank in its new setting after every change wake (bank_change 1 at every corner) | fixed |
 | E3 | a wake into a changed setting takes 7.6 to over 50 us | a VDDS slew assist, reviewed (V1 to V6), built, then a pin precharge: VDDS can be moved in 0.7 to 1.4 us, but IN's quiescent level differs by 83 to 107 mV between the settings and the 100 nF coupling capacitor can only be recharged through the source, which no pull inside the rails does from 50 to 200 Ohm; the assist was taken out | wake bench, units e and f, every corner | both change wakes still outside 0.5 dB at the record's end, 9 us after EN, at every corner (a lower bound); VDDS 137 to 206 mV off 2 us after EN | open: three recorded attempts (notes, VDDS after a setting change); the wake rows, which fold these units in, are listed |
 | E4 | 50 Ohm, ss_hot_bcs: G moves 21.3 mV after S1 recloses; VREF still 15 mV off at 1.23 us | le_bias's PMOS mirror and IREF_LOOP units at 0.75/1.5 um fingers (VP's load 5 pF to 0.7 pF) and IREF_OTA at 12 fingers, so VREF and OTA_OUT settle within 1 us of EN at every corner; `make bias-settle` times them from a transient | le_bias_settle deck; wake | VREF settled 0.19 to 0.57 us and OTA_OUT 0.47 to 0.96 us after EN (the deck); G's move after S1 recloses 0.20 to 0.35 mV at every corner, both settings | fixed |
