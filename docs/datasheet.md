@@ -414,7 +414,8 @@ The project lists these items as not done yet:
 
 | Item | Reason |
 |---|---|
-| op1db_model_ff_hot | stretch row op1db_model: the model's output 1 dB compression is under 300 mVpp at ff_hot, the transistors' own figure carried over by construction |
+| op1db_model_ff_hot | stretch row op1db_model: the model's output 1 dB compression is 248.4 mVpp at ff_hot against 300, the transistors' own figure carried over by construction |
+| nf_200_stretch_ss_hot | stretch row nf_200_stretch: the 200 Ohm NF is 3.07 dB at ss_hot against 3.0 |
 | controller_slew_output | the controller's slew output (a wake into a changed setting) drives nothing since the VDDS slew assist was taken out; it and the record behind it go with the next fix of the change wake |
 | controller_sleep_budget | the controller drew 0.71 uA in sleep at ff_hot in its own deck against the plan's 0.5 uA, not rerun on the routed netlist with its set-and-clear flip-flops and the record of the setting (notes/le_ctrl.md); the IP's sleep row holds |
 | bias_budget | le_bias draws 84 uA of IREF_LOOP in the 50 Ohm setting (MREF three MN fingers), over the plan's 40 uA for the bias (notes/le_bias.md) |
