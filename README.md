@@ -119,7 +119,11 @@ delay, but the gain is still outside 0.5 dB at the record's end, 9 us after EN: 
 on a coupling capacitor that only the source can recharge. A VDDS slew assist and a pin precharge
 were built and taken out again (notes/vdds_slew.md, notes/le_slew.md); the change wake needs a
 stage with the same quiescent point in both settings. Right after EN, OUT steps by some tens of
-mV for some tens of ns (information figures out_kick_*).
+mV for some tens of ns (information figures out_kick_*). `make wake-cases` ran on this design (the commit "make tt
+passes on the misses", five runs at a time, docs/wake_cases_results.md): with CLK at 10, 20
+and 40 MHz the warm wakes take 0.005 to 0.015 us and G moves at most 0.35 mV, and with SEL
+changed in sleep and CLK stopped, at 10 or at 20 MHz, every wake is still outside 0.5 dB 50 us
+after EN, with the bank in its new setting.
 
 In sleep and in reset the controller's bank and MSEL follow SEL at once, with CLK running or
 stopped (set-and-clear flip-flops); awake, a change is made before it is broken. The sleep bench
@@ -151,8 +155,8 @@ header a row short, a feedback unit bypassed and a tenth-width switch (LVS).
 Listed in `signoff/pending`, and not signed off: the two wake rows (the wake into a changed
 setting, three recorded attempts), the 200 Ohm NF's stretch at ss_hot and the model's stretch
 compression at ff_hot, the controller's unused slew output, the controller's and the bias's
-plan budgets, the corner crossings and wake cases not rerun in CI's design, the wake
-measurement's listed test misses, and the three leaves still undrawn.
+plan budgets, the corner crossings not rerun on this design, the wake measurement's listed
+test misses, and the three leaves still undrawn.
 
 <p>
 <img src="docs/le_stage_layout.png" width="300" alt="le_stage layout">

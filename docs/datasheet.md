@@ -420,7 +420,6 @@ The project lists these items as not done yet:
 | controller_sleep_budget | the controller drew 0.71 uA in sleep at ff_hot in its own deck against the plan's 0.5 uA, not rerun on the routed netlist with its set-and-clear flip-flops and the record of the setting (notes/le_ctrl.md); the IP's sleep row holds |
 | bias_budget | le_bias draws 84 uA of IREF_LOOP in the 50 Ohm setting (MREF three MN fingers), over the plan's 40 uA for the bias (notes/le_bias.md) |
 | crossing_runs | make crossings was not rerun on this design; the last results (docs/crossings_results.md) are of an earlier design |
-| wake_cases | make wake-cases was not rerun on this design (six units a run; docs/wake_cases_results.md is of an earlier design) |
 | meas_level_step | meas.wake reads a fast level step of 5 % of the tone or more, late in the record, as gain; four listed test misses (notes/meas.md) |
 | undrawn_leaves | le_bias, le_ota and le_hold are still schematics, so their figures are schematic and the routes between them are estimated loads |
 
