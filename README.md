@@ -119,8 +119,8 @@ delay, but the gain is still outside 0.5 dB at the record's end, 9 us after EN: 
 on a coupling capacitor that only the source can recharge. A VDDS slew assist and a pin precharge
 were built and taken out again (notes/vdds_slew.md, notes/le_slew.md); the change wake needs a
 stage with the same quiescent point in both settings. Right after EN, OUT steps by some tens of
-mV for some tens of ns (information figures out_kick_*). `make wake-cases` ran on this design (the commit "make tt
-passes on the misses", five runs at a time, docs/wake_cases_results.md): with CLK at 10, 20
+mV for some tens of ns (information figures out_kick_*). `make wake-cases` ran on the design of CI's run (from the commit "Datasheet and
+plots from CI's run", five runs at a time, docs/wake_cases_results.md): with CLK at 10, 20
 and 40 MHz the warm wakes take 0.005 to 0.015 us and G moves at most 0.35 mV, and with SEL
 changed in sleep and CLK stopped, at 10 or at 20 MHz, every wake is still outside 0.5 dB 50 us
 after EN, with the bank in its new setting.
