@@ -220,7 +220,8 @@ bias-settle: netlists extracted
 			echo "$$0 $$1: failed ($${deck%.sp}.log)"; exit 255; fi; \
 		grep -E "^[a-z0-9_]+ = " $${deck%.sp}.log | sed "s/^/$$0 sel50=$$1 /"'
 
-# wake cases outside CI: CLK at 10 and 20 MHz, a setting changed in sleep; every corner,
+# wake cases outside CI: CLK at 10, 20 and 40 MHz, a setting changed in sleep with CLK stopped,
+# at 10 and at 20 MHz; every corner,
 # four runs at a time
 WAKE_CASES := wake_10mhz wake_setting
 CORNERS := tt ss_cold ss_hot ff_hot ss_hot_bcs
