@@ -1,6 +1,7 @@
 LucidEcho ac: gain from the pin, flatness and S11 in both settings
-* Gain is v(out)/v(pin) into 2 pF || 5 kOhm; flatness is the largest deviation
-* from the 5 MHz gain over 1 to 20 MHz. S11 comes from meas.s11 on the raw files.
+* Gain is v(out)/v(pin) into 2 pF || 5 kOhm. Flatness (the largest deviation from the 5 MHz
+* gain over 1 to 20 MHz, both ends included) and S11 come from meas.flat and meas.s11 on the
+* raw files.
 * For the datasheet, a last run returns the 5 kOhm load to ground instead of the quiescent
 * level (gain_200_gnd_return_db): the cost of a DC load off Vq.
 .include ../design/spice/le_analog.sp
@@ -20,8 +21,6 @@ xdut pin out vdd vss vdds run run_b wide_b track track_b s200 s50 msel bias_ok l
 ac dec 40 1e6 20e6
 let gain = db(v(out)/v(pin))
 meas ac gain_200_db find gain at=5e6
-let deviation = abs(gain - gain_200_db)
-meas ac flat_200_db max deviation from=1e6 to=20e6
 write ac_200.raw v(src) v(drv) v(pin) v(out)
 
 alterparam sel50=1
@@ -29,8 +28,6 @@ reset
 ac dec 40 1e6 20e6
 let gain = db(v(out)/v(pin))
 meas ac gain_50_db find gain at=5e6
-let deviation = abs(gain - gain_50_db)
-meas ac flat_50_db max deviation from=1e6 to=20e6
 write ac_50.raw v(src) v(drv) v(pin) v(out)
 
 alterparam sel50=0
