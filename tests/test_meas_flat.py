@@ -54,16 +54,11 @@ def test_band_option(ngspice, measure):
     assert value == pytest.approx(10 * math.log10(2 / 1.25), abs=2e-3)
 
 
-def test_band_outside_the_data(ngspice, measure):
+@pytest.mark.parametrize("option,value,words", [("--fmax", 30e6, "outside the data"),
+                                                 ("--fref", 25e6, "outside the band")])
+def test_band_or_reference_out_of_range(ngspice, measure, option, value, words):
     folder = ngspice("flat_lowpass.cir")
-    assert "outside the data" in failed(measure("flat", "--dir", folder, "--fmax", 30e6,
-                                                "flat:ac_lowpass.raw"))
-
-
-def test_reference_outside_the_band(ngspice, measure):
-    folder = ngspice("flat_lowpass.cir")
-    assert "outside the band" in failed(measure("flat", "--dir", folder, "--fref", 25e6,
-                                                "flat:ac_lowpass.raw"))
+    assert words in failed(measure("flat", "--dir", folder, option, value, "flat:ac_lowpass.raw"))
 
 
 def test_zero_input(tmp_path, measure):
