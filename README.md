@@ -37,8 +37,8 @@ again with S1 still open, so S1 recloses onto the level that G held.
 ## Results
 
 Every figure below comes from CI's `signoff run signoff/lucidecho.toml` (`bash .ci/run` on a
-clean clone of the commit "Pending with the change wakes as misses of the wake rows", with an
-empty HOME: 25.5 min wall, 123 CPU-min on 8 cores), which ended SIGNOFF OPEN: the two wake rows
+clean clone of the commit "meas.flat tests: the two out-of-range cases as one parametrised
+test", with an empty HOME: 25.8 min wall on 8 cores), which ended SIGNOFF OPEN: the two wake rows
 fail, since they take in the wake into a setting changed during the sleep, and both are listed
 in `signoff/pending`. `docs/datasheet.md` was made from that run. The stage and the feedback
 bank are simulated extracted (capacitance only), with the routes between them as estimated
@@ -50,8 +50,8 @@ that core at each corner. "-" is a corner where the row is not bound.
 |---|---|---|---|---|---|---|
 | gain, 200 Ohm (dB) | 18 to 22 | 20.84 | 20.82 | 20.28 | 20.62 | 20.84 |
 | gain, 50 Ohm (dB) | 18 to 22 | 20.58 | 20.72 | 20.36 | 20.38 | 20.55 |
-| flatness 1 to 20 MHz, 200 Ohm (dB) | 1.0 | 0.47 | 0.60 | 0.51 | 0.32 | 0.37 |
-| flatness 1 to 20 MHz, 50 Ohm (dB) | 1.0 | 0.05 | 0.06 | 0.06 | 0.03 | 0.04 |
+| flatness 1 to 20 MHz, 200 Ohm (dB) | 1.0 | 0.52 | 0.67 | 0.57 | 0.35 | 0.41 |
+| flatness 1 to 20 MHz, 50 Ohm (dB) | 1.0 | 0.05 | 0.07 | 0.06 | 0.04 | 0.04 |
 | NF at 5 MHz, 200 Ohm (dB) | 3.5 (stretch 3.0) | 2.54 | 2.50 | 3.07 | 2.72 | 2.82 |
 | NF at 5 MHz, 50 Ohm (dB) | 5.0 | 3.57 | 3.48 | 4.25 | 3.88 | 4.08 |
 | worst S11 1 to 20 MHz, 200 Ohm (dB) | -10 | -23.9 | -20.7 | -20.4 | -22.7 | -21.9 |

@@ -16,6 +16,7 @@ commit "Sleep bench: awake with CLK stopped". "open" means not yet shown.
 | R3 | ss_cold, 50 Ohm: header and stage run out of headroom | high | moderate inversion, long L (lower Vt), header may enter triode | headroom at ss_cold | VDDS 0.90 V, G 0.29 V, ratio 8.00, sat_margin 200 mV | met |
 | R4 | NF from 200 Ohm 3.5 to 4.0 dB at ss_hot | high | exact noise budget; the devices' own ro sets RL' (no shunt); large gate area against 1/f noise (notes, stage flicker) | noise at every corner; noise budget test | nf_200 3.14 dB at ss_hot, nf_50 4.27 dB | met; the 3 dB stretch is missed at ss_hot |
 | R5 | flatness over 1 dB at ss_hot after extraction | medium | C_out budget, RL' lowered by ro | ac on the extracted stage and bank | flat_200 0.50 dB at ss_hot, 0.59 dB at ss_cold (extracted) | met |
+| R5b | R5's flatness reading stopped at 18.88 MHz: the sweep's last point lies just above 20 MHz | medium | meas.flat reads every point and both band ends | ac, CI's run on "meas.flat tests: ..." | flat_200 0.674 dB at ss_cold | fixed |
 | R6 | feedback switches far above 5% of RF at ss_cold | high | switches sized at ss_cold with body effect, on the IN side | headroom | ron_200 1.6%, ron_50 2.3% at ss_cold | met |
 | R7 | controller draws 4 to 6 uA in sleep at ff_hot; EN needs the clock | high | EN acts on the power path without the clock; clock gated in sleep | sleep at ff_hot; wake with CLK held low | sleep_ua 2.45 uA for the whole IP; wake_noclk 0.20 us at every corner | met; the controller alone draws 2.23 uA against its 0.5 uA budget (notes, controller) |
 | R8 | G droops 8 to 25 mV over 50 us at ff_hot; T_TRACK is a cycle count | high | S1 with small devices and 5 pF C_H; S1 recloses on the timer or on BIAS_OK, whichever comes first | wake at every corner | g_droop 1.1 to 8.0 mV (200 Ohm), 12 to 17 mV (50 Ohm); wake 0.20 us at every corner | met; the G figure is a coupling step, not a droop (below) |
