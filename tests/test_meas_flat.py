@@ -34,7 +34,7 @@ def test_deviation_at_the_top_of_the_band(tmp_path, measure, last):
 
 
 def test_lowpass_read_to_20_mhz(ngspice, measure):
-    # The ac bench's own sweep; the old reading stopped at 18.88 MHz and gave 5.63 dB here.
+    # The ac bench's own sweep; the old reading stopped at 18.88 MHz and gave 5.62 dB here.
     folder = ngspice("flat_lowpass.cir")
     expected = 10 * math.log10(5 / 1.25)
     value = figures(measure("flat", "--dir", folder, "flat:ac_lowpass.raw"))["flat"]
