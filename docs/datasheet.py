@@ -22,6 +22,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from meas.flat import gain_curve as flat_gain_curve  # noqa: E402
 from meas.nf import noise_factor  # noqa: E402
 from meas.raw import MeasError, read  # noqa: E402
 from meas.s11 import s11_curve  # noqa: E402
@@ -316,14 +317,20 @@ class Run:
         return None
 
 
-def raw(path, names):
-    """Vectors of a raw file that the run wrote; an error if it is missing or unreadable."""
+def measured(curve, path, *arguments):
+    """curve(path, ...) of a meas module on a raw file that the run wrote; an error if the file
+    is missing or unreadable."""
     if not path.is_file():
         raise DatasheetError(f"{path}: missing, although the run printed this bench's figures")
     try:
-        return read(path, names)
+        return curve(path, *arguments)
     except MeasError as error:
         raise DatasheetError(str(error)) from None
+
+
+def raw(path, names):
+    """Vectors of a raw file that the run wrote."""
+    return measured(read, path, names)
 
 
 def check_raw_files(run):
@@ -489,16 +496,11 @@ def frequency_axis(axis, ticks=(1, 2, 5, 10, 20)):
 
 
 def gain_curve(path):
-    vectors = raw(path, ["frequency", "v(pin)", "v(out)"])
-    return np.real(vectors["frequency"]), 20 * np.log10(np.abs(vectors["v(out)"] / vectors["v(pin)"]))
+    return measured(flat_gain_curve, path)
 
 
 def s11_db(path, ohms):
-    raw(path, ["frequency", "v(src)", "v(drv)", "v(pin)"])
-    try:
-        frequency, s11 = s11_curve(path, ohms)
-    except MeasError as error:
-        raise DatasheetError(str(error)) from None
+    frequency, s11 = measured(s11_curve, path, ohms)
     return frequency, 20 * np.log10(np.abs(s11))
 
 

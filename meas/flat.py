@@ -6,11 +6,10 @@ are interpolated in log frequency as meas.s11 does, so that an end which falls a
 error outside the sweep's own points is still read.
 """
 
-import math
-
 import numpy as np
 
-from meas.raw import MeasError, axis, folder, main, number, parse_specs, parser, read
+from meas.raw import (MeasError, add_band, axis, band, check_band, folder, interpolate, main,
+                      number, parse_specs, parser, read)
 
 
 def gain_curve(path):
@@ -24,38 +23,26 @@ def gain_curve(path):
     return frequencies, 20 * np.log10(np.abs(vectors["v(out)"] / vectors["v(pin)"]))
 
 
-def gain_at(frequencies, gain, frequency):
-    """The gain in dB at one frequency, interpolated in log frequency."""
-    return float(np.interp(math.log(frequency), np.log(frequencies), gain))
-
-
 def flatness_db(path, low, high, reference):
     """Largest |gain - gain at reference| from low to high, both ends included; the reference
     lies in the band (measure checks it)."""
     frequencies, gain = gain_curve(path)
-    first, last = frequencies[0] * (1 - 1e-9), frequencies[-1] * (1 + 1e-9)
-    if not (first <= low and high <= last):
-        raise MeasError(
-            f"{path}: {low:g} to {high:g} Hz is outside the data "
-            f"({frequencies[0]:g} to {frequencies[-1]:g} Hz)")
-    centre = gain_at(frequencies, gain, reference)
+    check_band(path, frequencies, low, high)
+    centre = interpolate(frequencies, gain, reference)
     inside = gain[(frequencies >= low) & (frequencies <= high)]
-    ends = [gain_at(frequencies, gain, f) for f in (low, high)]
+    ends = [interpolate(frequencies, gain, f) for f in (low, high)]
     worst = max(np.max(np.abs(inside - centre), initial=0.0), *(abs(end - centre) for end in ends))
     return float(worst)
 
 
 def measure(argv=None):
     arguments = parser("Gain flatness over a band from ngspice AC raw files (v(pin) to v(out)).")
-    arguments.add_argument("--fmin", default="1e6", help="band start in Hz (default 1e6)")
-    arguments.add_argument("--fmax", default="20e6", help="band end in Hz (default 20e6)")
+    add_band(arguments)
     arguments.add_argument("--fref", default="5e6", help="reference frequency in Hz (default 5e6)")
     arguments.add_argument("figures", nargs="+", help="name:file")
     options = arguments.parse_args(argv)
-    low, high = number(options.fmin, "--fmin"), number(options.fmax, "--fmax")
+    low, high = band(options)
     reference = number(options.fref, "--fref")
-    if not 0 < low <= high:
-        raise MeasError(f"band {low:g} to {high:g} Hz is empty or not positive")
     if not low <= reference <= high:
         raise MeasError(f"reference {reference:g} Hz is outside the band {low:g} to {high:g} Hz")
     return [(name, flatness_db(folder(options.dir) / file, low, high, reference))

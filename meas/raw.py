@@ -72,6 +72,36 @@ def axis(vectors, name, path):
     return values
 
 
+def add_band(arguments):
+    """The --fmin and --fmax options of a measurement over a band."""
+    arguments.add_argument("--fmin", default="1e6", help="band start in Hz (default 1e6)")
+    arguments.add_argument("--fmax", default="20e6", help="band end in Hz (default 20e6)")
+
+
+def band(options):
+    """The band of add_band's options, low and high in Hz."""
+    low, high = number(options.fmin, "--fmin"), number(options.fmax, "--fmax")
+    if not 0 < low <= high:
+        raise MeasError(f"band {low:g} to {high:g} Hz is empty or not positive")
+    return low, high
+
+
+def check_band(path, frequencies, low, high):
+    """The band must lie in the sweep, its ends allowed a rounding error outside it."""
+    if not (frequencies[0] * (1 - 1e-9) <= low and high <= frequencies[-1] * (1 + 1e-9)):
+        raise MeasError(
+            f"{path}: {low:g} to {high:g} Hz is outside the data "
+            f"({frequencies[0]:g} to {frequencies[-1]:g} Hz)")
+
+
+def interpolate(frequencies, values, frequency):
+    """A real or complex curve at one frequency, interpolated in log frequency."""
+    logs, at = np.log(frequencies), math.log(frequency)
+    if np.iscomplexobj(values):
+        return np.interp(at, logs, values.real) + 1j * np.interp(at, logs, values.imag)
+    return float(np.interp(at, logs, values))
+
+
 def parse_specs(texts, fields):
     """Figure specifications 'name:file' or 'name:file:ohms'."""
     specs = []
